@@ -1,0 +1,43 @@
+* jaldo loop gain, broken at fb
+
+.include ../netlist/jaldo.spice
+.param iload=5m
+
+* the top level drawn out so that fb can be opened for ac alone
+xwake vin vss en en_i enb_i vg fb_div vref jaldo_wake
+xbias vin vss en_i enb_i ib_ea jaldo_bias
+xea vin vss vref fb_ea vg ib_ea jaldo_ea
+xpass vin vg vout vss jaldo_pass
+xdiv vout fb_div vss en_i jaldo_div
+xcout vout vss jaldo_cout
+
+* closed at dc, open at ac; the test signal enters on the amplifier's side
+lbreak fb_div fb_ea 1meg
+cinject fb_ea inject 1
+vinject inject 0 dc 0 ac 1
+
+vvin vin 0 {vdd}
+vvss vss 0 0
+vref vref_source 0 0.5
+rref vref_source vref 10k
+ven en_source 0 {vdd}
+ren en_source en 1k
+bload vout vss i = {iload} * (1 - exp(-max(v(vout), 0) / 50m))
+
+.nodeset v(vg)=1.15 v(vout)=1.0 v(fb_div)=0.5 v(fb_ea)=0.5
+
+.control
+set num_threads=1
+save v(fb_div) v(fb_ea) v(vout)
+ac dec 40 1k 1g
+let loopgain = -v(fb_div) / v(fb_ea)
+let gain_db = db(loopgain)
+let phase_deg = 180 / pi * cph(loopgain)
+meas ac fu find frequency when gain_db=0 fall=1
+meas ac phase_at_fu find phase_deg when gain_db=0 fall=1
+meas ac a0_db find gain_db at=1k
+let pm_deg = 180 + phase_at_fu
+let fu_mhz = fu / 1e6
+print pm_deg fu_mhz a0_db
+.endc
+.end

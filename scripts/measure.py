@@ -1,0 +1,185 @@
+#!/usr/bin/env python3
+"""Figures of jaldo's transient benches, read from the waveforms a deck writes with wrdata."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+TARGET_V = 1.000
+
+
+class MeasureError(Exception):
+    pass
+
+
+def load(path, names):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such waveform file")
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path}: the first line is not a wrdata header starting with 'time'")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from None
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: expected {len(header)} columns on at least two rows")
+    columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
+    missing = [name for name in names if name.lower() not in columns]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    time = columns["time"]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return time, [columns[name.lower()] for name in names]
+
+
+def rising_edges(time, signal, level):
+    above = signal > level
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    return [crossing(time, signal, i, level) for i in index]
+
+
+def falling_edges(time, signal, level):
+    above = signal > level
+    index = np.flatnonzero(above[:-1] & ~above[1:])
+    return [crossing(time, signal, i, level) for i in index]
+
+
+def crossing(time, signal, i, level):
+    step = signal[i + 1] - signal[i]
+    share = 0.0 if step == 0 else (level - signal[i]) / step
+    return time[i] + share * (time[i + 1] - time[i])
+
+
+def settle_time(time, vout, start, tolerance=0.01, final_window=0.5e-6):
+    """Time from start until vout stays within tolerance of its final value, the mean over the last final_window."""
+    if start >= time[-1] - final_window:
+        raise MeasureError("the record ends before the settling window")
+    tail = vout[time >= time[-1] - final_window]
+    final = np.mean(tail)
+    band = abs(final) * tolerance
+    if np.ptp(tail) > band:
+        raise MeasureError("the output still moves in the settling window at the end of the record")
+    after = time >= start
+    outside = np.flatnonzero(after & (np.abs(vout - final) > band))
+    if outside.size == 0:
+        return 0.0, final
+    last = outside[-1]
+    if last >= len(time) - 1:
+        raise MeasureError("the output is still outside its band at the end of the record")
+    level = final + band if vout[last] > final else final - band
+    return crossing(time, vout, last, level) - start, final
+
+
+def undershoot(time, vout, step_time, before=0.5e-6, after=3e-6):
+    """Drop below the settled value before a load step, in volts."""
+    settled = vout[(time >= step_time - before) & (time < step_time)]
+    window = vout[(time >= step_time) & (time <= step_time + after)]
+    if settled.size == 0 or window.size == 0:
+        raise MeasureError("no samples around the load step")
+    return float(np.mean(settled) - np.min(window))
+
+
+def load_edges(time, load_ma, fast=1.0):
+    """Intervals where the load moves faster than fast mA/us: the steps, not the ramps."""
+    rate = np.abs(np.diff(load_ma)) / np.maximum(np.diff(time), 1e-15) * 1e-6
+    moving = rate > fast
+    edges, start = [], None
+    for i, value in enumerate(moving):
+        if value and start is None:
+            start = time[i]
+        if not value and start is not None:
+            edges.append((start, time[i]))
+            start = None
+    if start is not None:
+        edges.append((start, time[-1]))
+    return edges
+
+
+def regulation_windows(time, enable, load_ma, high, after_enable=2e-6, after_edge=2e-6):
+    """Where the regulator must hold its output: from after_enable past each enable edge until it falls,
+    less after_edge past each fast load edge."""
+    rises = rising_edges(time, enable, high / 2)
+    falls = falling_edges(time, enable, high / 2)
+    if enable[0] > high / 2:
+        raise MeasureError("enable starts high, so no wake-up is recorded")
+    if not rises:
+        raise MeasureError("enable never rises")
+    windows = []
+    for rise in rises:
+        end = min([fall for fall in falls if fall > rise], default=time[-1])
+        windows.append((rise + after_enable, end))
+    for start, stop in load_edges(time, load_ma):
+        cut = (start, stop + after_edge)
+        windows = [piece for window in windows for piece in subtract(window, cut)]
+    return [window for window in windows if window[1] > window[0]]
+
+
+def subtract(window, cut):
+    start, stop = window
+    if cut[1] <= start or cut[0] >= stop:
+        return [window]
+    return [piece for piece in ((start, cut[0]), (cut[1], stop)) if piece[1] > piece[0]]
+
+
+def regulation_error(time, vout, windows, target=TARGET_V):
+    if not windows:
+        raise MeasureError("no regulation window")
+    worst = 0.0
+    for start, stop in windows:
+        inside = (time >= start) & (time <= stop)
+        if not np.any(inside):
+            raise MeasureError(f"no samples from {start:.3g} s to {stop:.3g} s")
+        worst = max(worst, float(np.max(np.abs(vout[inside] - target))))
+    return worst
+
+
+def wake(folder):
+    time, (vout, enable) = load(Path(folder) / "wake.txt", ["v(vout)", "v(en)"])
+    rise = rising_edges(time, enable, np.max(enable) / 2)
+    if len(rise) != 1:
+        raise MeasureError(f"expected one enable edge, found {len(rise)}")
+    settle, final = settle_time(time, vout, rise[0])
+    return {"settle_us": settle * 1e6, "peak_v": float(np.max(vout[time >= rise[0]])), "final_v": final}
+
+
+def step(folder):
+    time, (vout, load_ma) = load(Path(folder) / "step.txt", ["v(vout)", "v(load)"])
+    edges = load_edges(time, load_ma)
+    if len(edges) != 1:
+        raise MeasureError(f"expected one load step, found {len(edges)}")
+    return {"undershoot_mv": undershoot(time, vout, edges[0][0]) * 1e3}
+
+
+def cycle(folder):
+    time, (vout, enable, load_ma) = load(Path(folder) / "cycle.txt", ["v(vout)", "v(en)", "v(load)"])
+    windows = regulation_windows(time, enable, load_ma, np.max(enable))
+    return {"vout_err_mv": regulation_error(time, vout, windows) * 1e3, "windows": len(windows)}
+
+
+BENCHES = {"wake": wake, "step": step, "cycle": cycle}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    try:
+        figures = BENCHES[args.bench](args.folder)
+    except MeasureError as error:
+        print(f"error: {args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,167 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import measure  # noqa: E402
+
+US = 1e-6
+
+
+def write(folder, name, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[key] for key in names])
+    text = " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n"
+    (folder / name).write_text(text)
+
+
+def exponential_wake(time, start, tau, final=1.0, first=0.5):
+    return np.where(time < start, 0.0, final - first * np.exp(-(time - start) / tau))
+
+
+# settling
+
+def test_settle_time_of_an_exponential():
+    time = np.linspace(0, 8 * US, 80001)
+    vout = exponential_wake(time, 1 * US, 0.2 * US)
+    settle, final = measure.settle_time(time, vout, 1 * US)
+    assert final == pytest.approx(1.0, abs=1e-6)
+    assert settle == pytest.approx(0.2 * US * np.log(50), rel=1e-3)
+
+
+def test_settle_time_takes_the_last_exit_in_either_order():
+    time = np.linspace(0, 10 * US, 100001)
+    early_high = 1.0 + np.where((time > 2 * US) & (time < 3 * US), 0.05, 0.0) \
+        - np.where((time > 5 * US) & (time < 6 * US), 0.03, 0.0)
+    late_high = 1.0 - np.where((time > 2 * US) & (time < 3 * US), 0.03, 0.0) \
+        + np.where((time > 5 * US) & (time < 6 * US), 0.05, 0.0)
+    for vout in (early_high, late_high):
+        settle, _ = measure.settle_time(time, vout, 1 * US)
+        assert settle == pytest.approx(5 * US, abs=2e-9)
+
+
+def test_settle_time_fails_when_still_moving():
+    time = np.linspace(0, 4 * US, 4001)
+    vout = time / (4 * US)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, vout, 0.0)
+
+
+def test_wake_times_from_the_rising_edge(tmp_path):
+    time = np.linspace(0, 8 * US, 16001)
+    enable = np.where(time < 1 * US, 0.0, 1.8)
+    vout = exponential_wake(time, 1 * US, 0.3 * US)
+    vout = vout + 0.06 * np.exp(-((time - 1.5 * US) / (0.05 * US)) ** 2)
+    write(tmp_path, "wake.txt", {"time": time, "v(vout)": vout, "v(en)": enable})
+    figures = measure.wake(tmp_path)
+    assert figures["settle_us"] == pytest.approx(0.3 * np.log(50), rel=5e-3)
+    assert figures["peak_v"] == pytest.approx(np.max(vout), abs=1e-6)
+
+
+def test_wake_fails_on_a_falling_enable(tmp_path):
+    time = np.linspace(0, 8 * US, 8001)
+    enable = np.where(time < 1 * US, 1.8, 0.0)
+    write(tmp_path, "wake.txt", {"time": time, "v(vout)": np.ones_like(time), "v(en)": enable})
+    with pytest.raises(measure.MeasureError):
+        measure.wake(tmp_path)
+
+
+# load step
+
+def test_undershoot_of_a_known_dip(tmp_path):
+    time = np.linspace(0, 16 * US, 16001)
+    load = np.interp(time, [0, 10 * US, 10.1 * US, 16 * US], [0.5, 0.5, 5, 5])
+    vout = 1.0 - 0.1 * np.exp(-((time - 10.3 * US) / (0.1 * US)) ** 2)
+    write(tmp_path, "step.txt", {"time": time, "v(vout)": vout, "v(load)": load})
+    assert measure.step(tmp_path)["undershoot_mv"] == pytest.approx(100, abs=0.5)
+
+
+def test_undershoot_of_a_rise_is_negative():
+    time = np.linspace(0, 16 * US, 16001)
+    vout = 1.0 + 0.05 * (time >= 10 * US)
+    assert measure.undershoot(time, vout, 10 * US) == pytest.approx(-0.05, abs=1e-9)
+
+
+def test_step_needs_one_edge(tmp_path):
+    time = np.linspace(0, 16 * US, 16001)
+    write(tmp_path, "step.txt", {"time": time, "v(vout)": np.ones_like(time), "v(load)": np.full_like(time, 0.5)})
+    with pytest.raises(measure.MeasureError):
+        measure.step(tmp_path)
+
+
+# regulation windows
+
+def cycle_record(dip_at, dip_mv):
+    time = np.linspace(0, 40 * US, 40001)
+    enable = np.where((time > 5 * US) & (time < 35 * US), 1.8, 0.0)
+    load = np.interp(time, [0, 15 * US, 15.1 * US, 25 * US, 35 * US], [0.5, 0.5, 5, 0.05, 0.05])
+    vout = np.where(enable > 0.9, 1.0, 0.2)
+    vout = vout - dip_mv * 1e-3 * np.exp(-((time - dip_at) / (0.05 * US)) ** 2)
+    return time, vout, enable, load
+
+
+def test_a_dip_right_after_a_step_is_not_counted(tmp_path):
+    time, vout, enable, load = cycle_record(15.5 * US, 100)
+    write(tmp_path, "cycle.txt", {"time": time, "v(vout)": vout, "v(en)": enable, "v(load)": load})
+    assert measure.cycle(tmp_path)["vout_err_mv"] < 1
+
+
+def test_an_error_where_it_regulates_is_counted(tmp_path):
+    time, vout, enable, load = cycle_record(20 * US, 35)
+    write(tmp_path, "cycle.txt", {"time": time, "v(vout)": vout, "v(en)": enable, "v(load)": load})
+    assert measure.cycle(tmp_path)["vout_err_mv"] == pytest.approx(35, abs=0.5)
+
+
+def test_a_ramp_is_not_an_edge():
+    time, _, _, load = cycle_record(0, 0)
+    edges = measure.load_edges(time, load)
+    assert len(edges) == 1
+    assert edges[0][0] == pytest.approx(15 * US, abs=2e-9)
+
+
+def test_regulation_starts_two_microseconds_after_enable():
+    time, _, enable, load = cycle_record(0, 0)
+    windows = measure.regulation_windows(time, enable, load, 1.8)
+    assert windows[0][0] == pytest.approx(7 * US, abs=2e-9)
+    assert windows[-1][1] == pytest.approx(35 * US, abs=2e-9)
+
+
+def test_worst_window_in_either_order():
+    time = np.linspace(0, 10 * US, 10001)
+    first = np.where(time < 5 * US, 1.010, 1.040)
+    second = np.where(time < 5 * US, 1.040, 1.010)
+    windows = [(1 * US, 4 * US), (6 * US, 9 * US)]
+    assert measure.regulation_error(time, first, windows) == pytest.approx(0.040)
+    assert measure.regulation_error(time, second, windows) == pytest.approx(0.040)
+
+
+def test_missing_enable_edge_fails():
+    time = np.linspace(0, 10 * US, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.regulation_windows(time, np.zeros_like(time), np.zeros_like(time), 1.8)
+
+
+# inputs
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.wake(tmp_path)
+
+
+def test_garbled_number_fails(tmp_path):
+    (tmp_path / "wake.txt").write_text("time v(vout) v(en)\n0 1 0\n1e-6 x 1.8\n")
+    with pytest.raises(measure.MeasureError):
+        measure.wake(tmp_path)
+
+
+def test_missing_column_fails(tmp_path):
+    (tmp_path / "wake.txt").write_text("time v(vout)\n0 1\n1e-6 1\n")
+    with pytest.raises(measure.MeasureError):
+        measure.wake(tmp_path)
+
+
+def test_command_exits_nonzero_on_a_bad_folder(tmp_path, capsys):
+    assert measure.main(["cycle", str(tmp_path)]) == 1
+    assert "error" in capsys.readouterr().err
