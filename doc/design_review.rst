@@ -1,0 +1,90 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and who worked
+concrete cases through it by hand from the kit's model cards. A second review of the plan added cases S1 and S2.
+Each finding below was fixed in the plan. The last column names the bench or test that shows the fix, and
+``pending`` where that part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At ss -20 C and 1.62 V a 1.8 V NMOS input pair needs 0.50-0.63 V of VGS with VREF at 0.5 V, so its tail
+       node reaches 0 V, and a standard PMOS mirror leaves its diode node at 0.40 V. The amplifier starves.
+     - high
+     - Native input pair (nfet_03v3_nvt, VGS 0.10-0.18 V) and an lvt PMOS mirror.
+     - ``ea`` bench at ss -20 C 1.62 V and ff 85 C 1.98 V: tail VDS and each device's saturation margin.
+   * - F2
+     - With a mirror load and a tail to ground, VG follows VIN with a gain of one. Cc rolls off the loop gain and
+       that coupling at the same pole, so rejection is 1 + T0, only 32 dB with 38 dB of amplifier gain.
+     - high
+     - A0 of at least 54 dB at every corner (NMOS cascodes, long-L PMOS load), with the budget written as 1 + T0.
+     - ``ea`` bench prints A0 and the VIN-to-VG gain; ``psrr`` at every corner.
+   * - F3
+     - At ss -20 C, 1.62 V and 5 mA the systematic offset 2(VG - VX)/A0 is 22.5 mV at 38 dB of gain. With
+       9.5 mV of mismatch VOUT falls to 0.968 V.
+     - high
+     - The gain of F2, and the term carried in the error budget at 2.5 mV or less.
+     - ``dc`` bench over line and load with 30 mismatch samples a corner, and its VG and VOUT print.
+   * - F4
+     - At ff 85 C the native follower works in moderate inversion, so a frozen gate loses 108-142 mV for a
+       0.5 to 5 mA step. Cgs pulls VG down further, and a large Cc slows the loop.
+     - high
+     - Cc sized from f_u alone, the pass width taken from the kit's ID-VGS at VSB 1 V, and an error-driven VG
+       booster fed from VIN through res_high_po.
+     - ``pass_iv`` prints the VGS step at every corner; ``step`` at every corner.
+   * - F5
+     - At ss -20 C and 1.62 V a timed pre-charge reaches only 76% of VG, f_u falls to 0.33-0.40 MHz and the
+       wake takes 1.4-2.0 us. An overshoot costs little, since 1 mA discharges 100 pF at 10 V/us.
+     - high
+     - Pre-charge to a level near 1.15 V, the booster finishes the wake, and f_u is held between 0.7 MHz at ss
+       and 1.1 MHz at ff.
+     - ``wake`` at every corner; ``loop`` prints f_u at 1 mA at every corner.
+   * - F6
+     - In the whole-circuit cycle a 0.5 to 5 mA step dips about 100 mV and a 5 mA to 50 uA step overshoots
+       about 170 mV, so a 30 mV error taken everywhere fails by construction.
+     - high
+     - The error is taken from 2 us after EN rises and outside 2 us after each fast load edge. Slow ramps of
+       10 us count as regulation.
+     - Known-answer tests of the cycle measure: a 100 mV dip after an edge passes, a 35 mV error where it
+       regulates is counted, a record with no enable edge fails.
+   * - F7
+     - In sleep at ff 85 C the native device conducts 2 mA with VOUT at 0 V, so VIN current is the charging
+       tail of the output capacitor and VOUT creeps up. A short transient fails a sound design.
+     - medium
+     - Sleep current is read over the last 100 us of a 1 ms transient, with VOUT printed beside it.
+     - ``sleep`` runs two copies, one starting with VOUT at 0 V and one at 1 V, and takes the larger current.
+   * - F8
+     - With EN high and VIN ramping, the beta multiplier cannot conduct below about 0.75 V, so a start time
+       counted from the start of a long ramp fails.
+     - medium
+     - VIN ramps of 100 ns and 10 us, timed from VIN at 95% of its final value.
+     - ``start`` at every corner, with the EN edge and both ramps.
+   * - F9
+     - A signed model error judged only by its magnitude when negative gives a figure whose sign means nothing.
+     - low
+     - The model command prints the absolute error.
+     - pending: the model and its test of the comparison with a faster and a slower model.
+   * - S1
+     - At ff 85 C a 5 mA to 50 uA step leaves FB above the dead band for 0.3 us, and a booster sinking 50 uA
+       pulls VG to ground at 5 V/us. VG overshoots on its way back and VOUT can hunt around the band, while
+       every row that uses heavier loads still passes.
+     - high
+     - The booster's current tapers with the error. The cycle bench adds a 100 ns step from 5 mA to 50 uA and a
+       wake at 50 uA.
+     - ``cycle`` at every corner.
+   * - S2
+     - With a 10 mV dead band, 3-sigma offsets of 9 mV in the booster and 4.5 mV in the amplifier, and 2.5 mV of
+       systematic error, the amplifier's balance point can sit outside the band. The booster then overrides the
+       amplifier and joins a loop compensated without it, which a DC sweep does not see.
+     - high
+     - The dead band is wider than both 3-sigma offsets and the systematic error added together.
+     - ``boost`` prints the band's edges; the check that no sample of the mismatch run drives the booster is
+       pending.
