@@ -28,3 +28,10 @@ demo: netlists
 	signoff sim signoff/jaldo.toml cycle --corner tt_27C_1v80
 	python3 scripts/plot.py $(DEMO_RUN)/cycle.txt build/cycle_tt.png --title "jaldo cycle, schematic, tt 27 C 1.8 V"
 	@echo "plot: build/cycle_tt.png"
+
+# bias and divider schematics are typed out by their scripts
+TYPED := jaldo_bias jaldo_div jaldo_wake
+
+.PHONY: schematics
+schematics:
+	for cell in $(TYPED); do python3 xschem/scripts/$$cell.py xschem/$$cell.sch; done

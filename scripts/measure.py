@@ -163,7 +163,23 @@ def cycle(folder):
     return {"vout_err_mv": regulation_error(time, vout, windows) * 1e3, "windows": len(windows)}
 
 
-BENCHES = {"wake": wake, "step": step, "cycle": cycle}
+def start(folder):
+    """Reference current within 10% of its final value for good: from EN rising, and from VIN at 95% on each ramp."""
+    names = ["i(vib1)", "i(vib2)", "i(vib3)", "v(vin1)", "v(vin2)", "v(vin3)", "v(en1)"]
+    time, (current_en, current_fast, current_slow, _, vin_fast, vin_slow, enable) = load(Path(folder) / "start.txt", names)
+    figures = {}
+    cases = [("bias_en_us", current_en, enable, 0.5), ("bias_ramp_fast_us", current_fast, vin_fast, 0.95),
+             ("bias_ramp_slow_us", current_slow, vin_slow, 0.95)]
+    for name, current, edge, share in cases:
+        rises = rising_edges(time, edge, share * np.max(edge))
+        if len(rises) != 1:
+            raise MeasureError(f"{name}: expected one rising edge, found {len(rises)}")
+        figures[name] = settle_time(time, current, rises[0], tolerance=0.10, final_window=1e-6)[0] * 1e6
+    figures["bias_us"] = max(figures.values())
+    return figures
+
+
+BENCHES = {"wake": wake, "step": step, "cycle": cycle, "start": start}
 
 
 def main(argv=None):

@@ -165,3 +165,34 @@ def test_missing_column_fails(tmp_path):
 def test_command_exits_nonzero_on_a_bad_folder(tmp_path, capsys):
     assert measure.main(["cycle", str(tmp_path)]) == 1
     assert "error" in capsys.readouterr().err
+
+
+# reference start-up
+
+def start_record(tmp_path, settle_en, settle_fast, settle_slow):
+    time = np.linspace(0, 21 * US, 21001)
+    vin_fast = np.interp(time, [0, 1 * US, 1.1 * US], [0, 0, 1.8])
+    vin_slow = np.interp(time, [0, 1 * US, 11 * US], [0, 0, 1.8])
+    enable = np.where(time < 1 * US, 0.0, 1.8)
+    t95_slow = 1 * US + 0.95 * 10 * US
+
+    def current(start, settle):
+        return np.where(time < start, 0.0, np.where(time < start + settle, 20e-6, 6e-6))
+
+    columns = {"time": time, "i(vib1)": current(1 * US, settle_en), "i(vib2)": current(1.095 * US, settle_fast),
+               "i(vib3)": current(t95_slow, settle_slow), "v(vin1)": np.full_like(time, 1.8),
+               "v(vin2)": vin_fast, "v(vin3)": vin_slow, "v(en1)": enable}
+    write(tmp_path, "start.txt", columns)
+
+
+@pytest.mark.parametrize("settles", [(0.2, 0.5, 0.3), (0.5, 0.3, 0.2), (0.3, 0.2, 0.5)])
+def test_start_takes_the_slowest_case_in_any_order(tmp_path, settles):
+    start_record(tmp_path, *[value * US for value in settles])
+    figures = measure.start(tmp_path)
+    assert figures["bias_us"] == pytest.approx(0.5, abs=0.01)
+    assert figures["bias_en_us"] == pytest.approx(settles[0], abs=0.01)
+
+
+def test_start_times_a_ramp_from_ninety_five_percent(tmp_path):
+    start_record(tmp_path, 0.1 * US, 0.1 * US, 0.0)
+    assert measure.start(tmp_path)["bias_ramp_slow_us"] == pytest.approx(0.0, abs=1e-3)

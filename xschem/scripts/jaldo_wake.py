@@ -1,0 +1,136 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from schematic import Schematic  # noqa: E402
+
+
+def n(name, drain, gate, source, width, length, fingers, reason, model="nfet_01v8"):
+    return ("n", name, model, width, length, fingers, drain, gate, source, "VSS", reason)
+
+
+def p(name, drain, gate, source, width, length, fingers, reason, model="pfet_01v8"):
+    return ("p", name, model, width, length, fingers, drain, gate, source, "VIN", reason)
+
+
+def nat(name, drain, gate, source, width, length, fingers, reason):
+    return n(name, drain, gate, source, width, length, fingers, reason, model="nfet_03v3_nvt")
+
+
+def lvt(name, drain, gate, source, width, length, fingers, reason):
+    return p(name, drain, gate, source, width, length, fingers, reason, model="pfet_01v8_lvt")
+
+
+def r(name, plus, minus, length, reason):
+    return ("r", name, "res_high_po_0p35", length, plus, minus, "VSS", reason)
+
+
+def c(name, net, ground, value, reason):
+    return ("c", name, value, net, ground, reason)
+
+
+A_SOURCE = 1.32
+A_SINK = 1.55
+
+
+groups = [
+    ("en buffer and clamp", [
+        n("M1", "ENB_I", "EN", "VSS", 2, 0.15, 1, "drives 0.3 pf of power-down gates in about 1 ns"),
+        p("M2", "ENB_I", "EN", "VIN", 4, 0.15, 1, "twice the nmos for a centred threshold"),
+        n("M3", "EN_I", "ENB_I", "VSS", 2, 0.15, 1, "same drive on en_i"),
+        p("M4", "EN_I", "ENB_I", "VIN", 4, 0.15, 1, "same drive on en_i"),
+        n("M5", "VG", "ENB_I", "VSS", 2, 0.5, 1, "empties 12 pf at vg in a few ns; l 0.5 for leakage at 1.98 v"),
+    ]),
+    ("booster input", [
+        nat("M10", "DA", "FB", "TAIL", 100, 0.9, 10, "w*l 90 um2: 0.9 mv offset for the pair"),
+        nat("M11", "DB", "VREF", "TAIL", 100, 0.9, 10, "w*l 90 um2: 0.9 mv offset for the pair"),
+        r("R1", "TAIL", "TB", 1300, "about 1.2 mohm: 0.5 ua tail set by vref less the native vgs"),
+        n("M12", "TB", "EN_I", "VSS", 1, 0.5, 1, "tail switch, zero current in sleep"),
+        r("R5", "TAIL", "TC", 325, "4 x the tail while pre-charging, so the mirrors start fast; the band is a ratio and stays"),
+        n("M17", "TC", "PE", "VSS", 1, 0.5, 1, "start-up tail switch"),
+        lvt("M13", "DA", "DA", "VIN", 4, 8, 4, "long l for matching; lvt keeps the pair in headroom at 1.62 v"),
+        lvt("M14", "DB", "DB", "VIN", 4, 8, 4, "long l for matching; lvt keeps the pair in headroom at 1.62 v"),
+        lvt("M15", "DI", "DA", "VIN", 2, 8, 2, "half of the fb-side current"),
+        n("M16", "DI", "DI", "VSS", 2, 8, 2, "fb-side current in nmos for the ratio tests"),
+        c("C1", "FB", "VSS", "10f", "wire load, fb route"),
+    ]),
+    ("dead band", [
+        lvt("M20", "XS", "DB", "VIN", 2, 8, 2, "half of the vref-side current"),
+        n("M21", "XS", "DI", "VSS", round(2 * A_SOURCE, 2), 8, 2, f"{A_SOURCE} x half the fb-side current: source edge near -15 mv"),
+        lvt("M22", "XK", "DB", "VIN", round(2 * A_SINK, 2), 8, 2, f"{A_SINK} x half the vref-side current: sink edge near +15 mv"),
+        n("M23", "XK", "DI", "VSS", 2, 8, 2, "half of the fb-side current"),
+    ]),
+    ("source output", [
+        n("M30", "XS", "XS", "VSS", 1, 0.5, 1, "takes the excess beyond the band; small so xs moves fast"),
+        n("M31", "YS", "XS", "VSS", 6, 0.5, 2, "x6"),
+        p("M32", "YS", "YS", "VIN", 0.5, 0.5, 1, "unit of the output mirror"),
+        p("M33", "VG", "YS", "VIN", 36, 0.5, 8, "x72: 70 ua at -100 mv error, saturated down to 0.3 v"),
+        p("M34", "YS", "RUN", "VIN", 0.5, 0.15, 1, "holds m33 off in sleep and while pre-charging"),
+    ]),
+    ("sink output", [
+        p("M40", "XK", "XK", "VIN", 1, 0.5, 1, "takes the deficit beyond the band; small so xk moves fast"),
+        p("M41", "YK", "XK", "VIN", 8, 0.5, 2, "x8"),
+        n("M42", "YK", "YK", "VSS", 0.5, 0.5, 1, "unit of the output mirror"),
+        n("M43", "VG", "YK", "VSS", 48, 0.5, 8, "x96: 70 ua at +100 mv error"),
+        n("M44", "YK", "RUNB", "VSS", 0.5, 0.15, 1, "holds m43 off in sleep and while pre-charging"),
+    ]),
+    ("pre-charge level", [
+        r("R2", "VG", "VGD", 140, "130 kohm top of the vg divider"),
+        r("R3", "VGD", "DB0", 108, "100 kohm: vgd = vref at vg near 1.15 v"),
+        n("M50", "DB0", "PE", "VSS", 1, 0.5, 1, "divider cut once vg is up"),
+        nat("M51", "PG", "VREF", "CT", 10, 0.9, 2, "fast comparator pair, offset not critical"),
+        nat("M52", "PD", "VGD", "CT", 10, 0.9, 2, "fast comparator pair, offset not critical"),
+        r("R4", "CT", "CB", 100, "about 100 kohm: 5 ua tail while pre-charging"),
+        n("M53", "CB", "PE", "VSS", 1, 0.5, 1, "tail switch"),
+        p("M59", "PH", "PEB", "VIN", 4, 0.15, 1, "load header: the natives conduct at vgs 0, so the loads are cut when idle"),
+        lvt("M54", "PD", "PD", "PH", 2, 0.5, 1, "mirror load"),
+        lvt("M55", "PG", "PD", "PH", 2, 0.5, 1, "mirror load, output pg"),
+        n("M56", "PG", "PEB", "VSS", 0.5, 0.15, 1, "holds pg low when idle"),
+        p("M57", "VG", "PEB", "VIN", 1, 0.8, 1, "pull-up, about 120 ua at 1.8 v; a fixed current so pg stays a clean decision"),
+        c("C2", "VG", "VSS", "30f", "wire load, vg route in this cell"),
+    ]),
+    ("pre-charge latch", [
+        n("M60", "DONEB", "PG", "VSS", 0.5, 0.15, 1, "level detect"),
+        p("M61", "DONEB", "PG", "VIN", 1, 0.15, 1, "level detect"),
+        n("M62", "DONE", "DONEB", "VSS", 0.5, 0.15, 1, ""),
+        p("M63", "DONE", "DONEB", "VIN", 1, 0.15, 1, ""),
+        n("M64", "ARM", "DONE", "VSS", 0.5, 0.15, 1, "arm = nor(done, armb)"),
+        n("M65", "ARM", "ARMB", "VSS", 0.5, 0.15, 1, ""),
+        p("M66", "N1", "DONE", "VIN", 1, 0.15, 1, ""),
+        p("M67", "ARM", "ARMB", "N1", 1, 0.15, 1, ""),
+        n("M68", "ARMB", "ENB_I", "VSS", 0.5, 0.15, 1, "armb = nor(enb_i, arm): sleep re-arms"),
+        n("M69", "ARMB", "ARM", "VSS", 0.5, 0.15, 1, ""),
+        p("M70", "N2", "ENB_I", "VIN", 1, 0.15, 1, ""),
+        p("M71", "ARMB", "ARM", "N2", 1, 0.15, 1, ""),
+        n("M72", "PE", "ARMB", "VSS", 0.5, 0.15, 1, "pe = nor(armb, enb_i)"),
+        n("M73", "PE", "ENB_I", "VSS", 0.5, 0.15, 1, ""),
+        p("M74", "N3", "ARMB", "VIN", 1, 0.15, 1, ""),
+        p("M75", "PE", "ENB_I", "N3", 1, 0.15, 1, ""),
+        n("M76", "PEB", "PE", "VSS", 0.5, 0.15, 1, ""),
+        p("M77", "PEB", "PE", "VIN", 1, 0.15, 1, ""),
+        n("M78", "RUN", "PE", "VSS", 0.5, 0.15, 1, "run = nor(pe, enb_i): booster output released after the pre-charge"),
+        n("M79", "RUN", "ENB_I", "VSS", 0.5, 0.15, 1, ""),
+        p("M80", "N4", "PE", "VIN", 1, 0.15, 1, ""),
+        p("M81", "RUN", "ENB_I", "N4", 1, 0.15, 1, ""),
+        n("M82", "RUNB", "RUN", "VSS", 0.5, 0.15, 1, ""),
+        p("M83", "RUNB", "RUN", "VIN", 1, 0.15, 1, ""),
+    ]),
+]
+
+ports = [("iopin", "VIN"), ("iopin", "VSS"), ("ipin", "EN"), ("opin", "EN_I"), ("opin", "ENB_I"),
+         ("iopin", "VG"), ("ipin", "FB"), ("ipin", "VREF")]
+
+schematic = Schematic(__file__)
+for column, (title, devices) in enumerate(groups):
+    x = 350 * column
+    schematic.note(2 * x, -120, title)
+    for row, item in enumerate(devices):
+        y = 120 * row
+        if item[0] in "np":
+            schematic.mos(item[0], x, y, *item[1:])
+        elif item[0] == "r":
+            schematic.res(x, y, *item[1:])
+        else:
+            schematic.wire_load(x, y, *item[1:])
+schematic.pins(ports)
+schematic.write(sys.argv[1])
