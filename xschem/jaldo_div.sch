@@ -104,15 +104,29 @@ C {lab_pin.sym} 980 600 0 0 {name=p56 lab=EN_I}
 C {lab_pin.sym} 1020 630 0 1 {name=p57 lab=VSS}
 C {lab_pin.sym} 1020 600 0 1 {name=p58 lab=VSS}
 T {cut-off: ron about 80 ohm, below r/2000 of the lower string at every corner} 1060 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 900 0 0 {name=R19 L=40 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 870 0 0 {name=p59 lab=VOUT}
+C {lab_pin.sym} 0 930 0 0 {name=p60 lab=BL}
+C {lab_pin.sym} -20 900 0 0 {name=p61 lab=VSS}
+T {minimum load: about 40 kohm, 25 ua at 1 v, keeps the follower out of deep subthreshold at 50 ua} 60 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 900 0 0 {name=M2 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1020 870 0 1 {name=p62 lab=BL}
+C {lab_pin.sym} 980 900 0 0 {name=p63 lab=EN_I}
+C {lab_pin.sym} 1020 930 0 1 {name=p64 lab=VSS}
+C {lab_pin.sym} 1020 900 0 1 {name=p65 lab=VSS}
+T {bleeder cut-off, its own switch so the string sees no shared drop} 1060 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 600 0 0 {name=C1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1800 570 0 0 {name=p59 lab=FB}
-C {lab_pin.sym} 1800 630 0 0 {name=p60 lab=VOUT}
+C {lab_pin.sym} 1800 570 0 0 {name=p66 lab=FB}
+C {lab_pin.sym} 1800 630 0 0 {name=p67 lab=VOUT}
 T {feed-forward: ct x rt = (cfb + c_load) x rb, bottom plate on vout} 1860 550 0 0 0.2 0.2 {}
 C {capa.sym} 2400 600 0 0 {name=C2 value=20f m=1}
-C {lab_pin.sym} 2400 570 0 0 {name=p61 lab=FB}
-C {lab_pin.sym} 2400 630 0 0 {name=p62 lab=VSS}
+C {lab_pin.sym} 2400 570 0 0 {name=p68 lab=FB}
+C {lab_pin.sym} 2400 630 0 0 {name=p69 lab=VSS}
 T {wire load, fb strap inside the divider} 2440 580 0 0 0.2 0.2 {}
-C {iopin.sym} -200 -100 0 0 {name=p63 lab=VOUT}
-C {opin.sym} -200 -80 0 0 {name=p64 lab=FB}
-C {iopin.sym} -200 -60 0 0 {name=p65 lab=VSS}
-C {ipin.sym} -200 -40 0 0 {name=p66 lab=EN_I}
+C {iopin.sym} -200 -100 0 0 {name=p70 lab=VOUT}
+C {opin.sym} -200 -80 0 0 {name=p71 lab=FB}
+C {iopin.sym} -200 -60 0 0 {name=p72 lab=VSS}
+C {ipin.sym} -200 -40 0 0 {name=p73 lab=EN_I}
