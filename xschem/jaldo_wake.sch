@@ -368,7 +368,7 @@ C {capa.sym} 3500 1440 0 0 {name=C2 value=30f m=1}
 C {lab_pin.sym} 3500 1410 0 0 {name=p162 lab=VG}
 C {lab_pin.sym} 3500 1470 0 0 {name=p163 lab=VSS}
 T {wire load, vg route in this cell} 3540 1420 0 0 0.2 0.2 {}
-T {pre-charge latch} 4200 -120 0 0 0.2 0.2 {}
+T {pre-charge one-shot} 4200 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4200 0 0 0 {name=M60 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -405,191 +405,177 @@ C {lab_pin.sym} 4180 360 0 0 {name=p177 lab=DONEB}
 C {lab_pin.sym} 4220 390 0 1 {name=p178 lab=DONE}
 C {lab_pin.sym} 4220 360 0 1 {name=p179 lab=VIN}
 T {} 4260 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 480 0 0 {name=M64 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 4200 480 0 0 {name=M64 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 4220 450 0 1 {name=p180 lab=ARM}
-C {lab_pin.sym} 4180 480 0 0 {name=p181 lab=DONE}
-C {lab_pin.sym} 4220 510 0 1 {name=p182 lab=VSS}
-C {lab_pin.sym} 4220 480 0 1 {name=p183 lab=VSS}
-T {arm = nor(done, armb)} 4260 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 600 0 0 {name=M65 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 4220 450 0 1 {name=p180 lab=VIN}
+C {lab_pin.sym} 4180 480 0 0 {name=p181 lab=EN_I}
+C {lab_pin.sym} 4220 510 0 1 {name=p182 lab=ARM}
+C {lab_pin.sym} 4220 480 0 1 {name=p183 lab=VIN}
+T {arms in sleep; l 0.5 keeps its off leakage far below m66} 4260 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 600 0 0 {name=M65 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 4220 570 0 1 {name=p184 lab=ARM}
-C {lab_pin.sym} 4180 600 0 0 {name=p185 lab=ARMB}
+C {lab_pin.sym} 4180 600 0 0 {name=p185 lab=DONE}
 C {lab_pin.sym} 4220 630 0 1 {name=p186 lab=VSS}
 C {lab_pin.sym} 4220 600 0 1 {name=p187 lab=VSS}
-T {} 4260 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4200 720 0 0 {name=M66 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {disarms once vg reaches its level} 4260 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 720 0 0 {name=M66 W=0.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 4220 690 0 1 {name=p188 lab=VIN}
-C {lab_pin.sym} 4180 720 0 0 {name=p189 lab=DONE}
-C {lab_pin.sym} 4220 750 0 1 {name=p190 lab=N1}
-C {lab_pin.sym} 4220 720 0 1 {name=p191 lab=VIN}
-T {} 4260 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4200 840 0 0 {name=M67 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 4220 690 0 1 {name=p188 lab=ARM}
+C {lab_pin.sym} 4180 720 0 0 {name=p189 lab=EN_I}
+C {lab_pin.sym} 4220 750 0 1 {name=p190 lab=LK}
+C {lab_pin.sym} 4220 720 0 1 {name=p191 lab=VSS}
+T {no leak current in sleep} 4260 670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 840 0 0 {name=M67 W=0.42 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 4220 810 0 1 {name=p192 lab=N1}
-C {lab_pin.sym} 4180 840 0 0 {name=p193 lab=ARMB}
-C {lab_pin.sym} 4220 870 0 1 {name=p194 lab=ARM}
-C {lab_pin.sym} 4220 840 0 1 {name=p195 lab=VIN}
-T {} 4260 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 960 0 0 {name=M68 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 4220 810 0 1 {name=p192 lab=LK}
+C {lab_pin.sym} 4180 840 0 0 {name=p193 lab=VREF}
+C {lab_pin.sym} 4220 870 0 1 {name=p194 lab=VSS}
+C {lab_pin.sym} 4220 840 0 1 {name=p195 lab=VSS}
+T {tens of na from vref near threshold, so arm has one dc state in regulation} 4260 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 960 0 0 {name=C3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4200 930 0 0 {name=p196 lab=ARM}
+C {lab_pin.sym} 4200 990 0 0 {name=p197 lab=VSS}
+T {about 200 ff: arm holds for a microsecond against m66} 4260 910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 1080 0 0 {name=M68 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 4220 930 0 1 {name=p196 lab=ARMB}
-C {lab_pin.sym} 4180 960 0 0 {name=p197 lab=ENB_I}
-C {lab_pin.sym} 4220 990 0 1 {name=p198 lab=VSS}
-C {lab_pin.sym} 4220 960 0 1 {name=p199 lab=VSS}
-T {armb = nor(enb_i, arm): sleep re-arms} 4260 910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 1080 0 0 {name=M69 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 4220 1050 0 1 {name=p200 lab=ARMB}
-C {lab_pin.sym} 4180 1080 0 0 {name=p201 lab=ARM}
-C {lab_pin.sym} 4220 1110 0 1 {name=p202 lab=VSS}
-C {lab_pin.sym} 4220 1080 0 1 {name=p203 lab=VSS}
+C {lab_pin.sym} 4220 1050 0 1 {name=p198 lab=ARMB}
+C {lab_pin.sym} 4180 1080 0 0 {name=p199 lab=ARM}
+C {lab_pin.sym} 4220 1110 0 1 {name=p200 lab=VSS}
+C {lab_pin.sym} 4220 1080 0 1 {name=p201 lab=VSS}
 T {} 4260 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4200 1200 0 0 {name=M70 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 4200 1200 0 0 {name=M69 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 4220 1170 0 1 {name=p204 lab=VIN}
-C {lab_pin.sym} 4180 1200 0 0 {name=p205 lab=ENB_I}
-C {lab_pin.sym} 4220 1230 0 1 {name=p206 lab=N2}
-C {lab_pin.sym} 4220 1200 0 1 {name=p207 lab=VIN}
+C {lab_pin.sym} 4220 1170 0 1 {name=p202 lab=VIN}
+C {lab_pin.sym} 4180 1200 0 0 {name=p203 lab=ARM}
+C {lab_pin.sym} 4220 1230 0 1 {name=p204 lab=ARMB}
+C {lab_pin.sym} 4220 1200 0 1 {name=p205 lab=VIN}
 T {} 4260 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4200 1320 0 0 {name=M71 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 4200 1320 0 0 {name=M72 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 4220 1290 0 1 {name=p208 lab=N2}
-C {lab_pin.sym} 4180 1320 0 0 {name=p209 lab=ARM}
-C {lab_pin.sym} 4220 1350 0 1 {name=p210 lab=ARMB}
-C {lab_pin.sym} 4220 1320 0 1 {name=p211 lab=VIN}
-T {} 4260 1270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 1440 0 0 {name=M72 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 4220 1290 0 1 {name=p206 lab=PE}
+C {lab_pin.sym} 4180 1320 0 0 {name=p207 lab=ARMB}
+C {lab_pin.sym} 4220 1350 0 1 {name=p208 lab=VSS}
+C {lab_pin.sym} 4220 1320 0 1 {name=p209 lab=VSS}
+T {pe = nor(armb, enb_i)} 4260 1270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 1440 0 0 {name=M73 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 4220 1410 0 1 {name=p212 lab=PE}
-C {lab_pin.sym} 4180 1440 0 0 {name=p213 lab=ARMB}
-C {lab_pin.sym} 4220 1470 0 1 {name=p214 lab=VSS}
-C {lab_pin.sym} 4220 1440 0 1 {name=p215 lab=VSS}
-T {pe = nor(armb, enb_i)} 4260 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 1560 0 0 {name=M73 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 4220 1410 0 1 {name=p210 lab=PE}
+C {lab_pin.sym} 4180 1440 0 0 {name=p211 lab=ENB_I}
+C {lab_pin.sym} 4220 1470 0 1 {name=p212 lab=VSS}
+C {lab_pin.sym} 4220 1440 0 1 {name=p213 lab=VSS}
+T {} 4260 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 1560 0 0 {name=M74 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 4220 1530 0 1 {name=p216 lab=PE}
-C {lab_pin.sym} 4180 1560 0 0 {name=p217 lab=ENB_I}
-C {lab_pin.sym} 4220 1590 0 1 {name=p218 lab=VSS}
-C {lab_pin.sym} 4220 1560 0 1 {name=p219 lab=VSS}
+C {lab_pin.sym} 4220 1530 0 1 {name=p214 lab=VIN}
+C {lab_pin.sym} 4180 1560 0 0 {name=p215 lab=ARMB}
+C {lab_pin.sym} 4220 1590 0 1 {name=p216 lab=N3}
+C {lab_pin.sym} 4220 1560 0 1 {name=p217 lab=VIN}
 T {} 4260 1510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4200 1680 0 0 {name=M74 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 4200 1680 0 0 {name=M75 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 4220 1650 0 1 {name=p220 lab=VIN}
-C {lab_pin.sym} 4180 1680 0 0 {name=p221 lab=ARMB}
-C {lab_pin.sym} 4220 1710 0 1 {name=p222 lab=N3}
-C {lab_pin.sym} 4220 1680 0 1 {name=p223 lab=VIN}
+C {lab_pin.sym} 4220 1650 0 1 {name=p218 lab=N3}
+C {lab_pin.sym} 4180 1680 0 0 {name=p219 lab=ENB_I}
+C {lab_pin.sym} 4220 1710 0 1 {name=p220 lab=PE}
+C {lab_pin.sym} 4220 1680 0 1 {name=p221 lab=VIN}
 T {} 4260 1630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4200 1800 0 0 {name=M75 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 4200 1800 0 0 {name=M76 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 4220 1770 0 1 {name=p224 lab=N3}
-C {lab_pin.sym} 4180 1800 0 0 {name=p225 lab=ENB_I}
-C {lab_pin.sym} 4220 1830 0 1 {name=p226 lab=PE}
-C {lab_pin.sym} 4220 1800 0 1 {name=p227 lab=VIN}
+C {lab_pin.sym} 4220 1770 0 1 {name=p222 lab=PEB}
+C {lab_pin.sym} 4180 1800 0 0 {name=p223 lab=PE}
+C {lab_pin.sym} 4220 1830 0 1 {name=p224 lab=VSS}
+C {lab_pin.sym} 4220 1800 0 1 {name=p225 lab=VSS}
 T {} 4260 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 1920 0 0 {name=M76 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 4200 1920 0 0 {name=M77 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 4220 1890 0 1 {name=p228 lab=PEB}
-C {lab_pin.sym} 4180 1920 0 0 {name=p229 lab=PE}
-C {lab_pin.sym} 4220 1950 0 1 {name=p230 lab=VSS}
-C {lab_pin.sym} 4220 1920 0 1 {name=p231 lab=VSS}
+C {lab_pin.sym} 4220 1890 0 1 {name=p226 lab=VIN}
+C {lab_pin.sym} 4180 1920 0 0 {name=p227 lab=PE}
+C {lab_pin.sym} 4220 1950 0 1 {name=p228 lab=PEB}
+C {lab_pin.sym} 4220 1920 0 1 {name=p229 lab=VIN}
 T {} 4260 1870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4200 2040 0 0 {name=M77 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 4200 2040 0 0 {name=M78 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 4220 2010 0 1 {name=p232 lab=VIN}
-C {lab_pin.sym} 4180 2040 0 0 {name=p233 lab=PE}
-C {lab_pin.sym} 4220 2070 0 1 {name=p234 lab=PEB}
-C {lab_pin.sym} 4220 2040 0 1 {name=p235 lab=VIN}
-T {} 4260 1990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 2160 0 0 {name=M78 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 4220 2010 0 1 {name=p230 lab=RUN}
+C {lab_pin.sym} 4180 2040 0 0 {name=p231 lab=PE}
+C {lab_pin.sym} 4220 2070 0 1 {name=p232 lab=VSS}
+C {lab_pin.sym} 4220 2040 0 1 {name=p233 lab=VSS}
+T {run = nor(pe, enb_i): booster output released after the pre-charge} 4260 1990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 2160 0 0 {name=M79 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 4220 2130 0 1 {name=p236 lab=RUN}
-C {lab_pin.sym} 4180 2160 0 0 {name=p237 lab=PE}
-C {lab_pin.sym} 4220 2190 0 1 {name=p238 lab=VSS}
-C {lab_pin.sym} 4220 2160 0 1 {name=p239 lab=VSS}
-T {run = nor(pe, enb_i): booster output released after the pre-charge} 4260 2110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 2280 0 0 {name=M79 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 4220 2130 0 1 {name=p234 lab=RUN}
+C {lab_pin.sym} 4180 2160 0 0 {name=p235 lab=ENB_I}
+C {lab_pin.sym} 4220 2190 0 1 {name=p236 lab=VSS}
+C {lab_pin.sym} 4220 2160 0 1 {name=p237 lab=VSS}
+T {} 4260 2110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 2280 0 0 {name=M80 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 4220 2250 0 1 {name=p240 lab=RUN}
-C {lab_pin.sym} 4180 2280 0 0 {name=p241 lab=ENB_I}
-C {lab_pin.sym} 4220 2310 0 1 {name=p242 lab=VSS}
-C {lab_pin.sym} 4220 2280 0 1 {name=p243 lab=VSS}
+C {lab_pin.sym} 4220 2250 0 1 {name=p238 lab=VIN}
+C {lab_pin.sym} 4180 2280 0 0 {name=p239 lab=PE}
+C {lab_pin.sym} 4220 2310 0 1 {name=p240 lab=N4}
+C {lab_pin.sym} 4220 2280 0 1 {name=p241 lab=VIN}
 T {} 4260 2230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4200 2400 0 0 {name=M80 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 4200 2400 0 0 {name=M81 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 4220 2370 0 1 {name=p244 lab=VIN}
-C {lab_pin.sym} 4180 2400 0 0 {name=p245 lab=PE}
-C {lab_pin.sym} 4220 2430 0 1 {name=p246 lab=N4}
-C {lab_pin.sym} 4220 2400 0 1 {name=p247 lab=VIN}
+C {lab_pin.sym} 4220 2370 0 1 {name=p242 lab=N4}
+C {lab_pin.sym} 4180 2400 0 0 {name=p243 lab=ENB_I}
+C {lab_pin.sym} 4220 2430 0 1 {name=p244 lab=RUN}
+C {lab_pin.sym} 4220 2400 0 1 {name=p245 lab=VIN}
 T {} 4260 2350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4200 2520 0 0 {name=M81 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 4200 2520 0 0 {name=M82 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 4220 2490 0 1 {name=p248 lab=N4}
-C {lab_pin.sym} 4180 2520 0 0 {name=p249 lab=ENB_I}
-C {lab_pin.sym} 4220 2550 0 1 {name=p250 lab=RUN}
-C {lab_pin.sym} 4220 2520 0 1 {name=p251 lab=VIN}
+C {lab_pin.sym} 4220 2490 0 1 {name=p246 lab=RUNB}
+C {lab_pin.sym} 4180 2520 0 0 {name=p247 lab=RUN}
+C {lab_pin.sym} 4220 2550 0 1 {name=p248 lab=VSS}
+C {lab_pin.sym} 4220 2520 0 1 {name=p249 lab=VSS}
 T {} 4260 2470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 2640 0 0 {name=M82 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 4200 2640 0 0 {name=M83 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 4220 2610 0 1 {name=p252 lab=RUNB}
-C {lab_pin.sym} 4180 2640 0 0 {name=p253 lab=RUN}
-C {lab_pin.sym} 4220 2670 0 1 {name=p254 lab=VSS}
-C {lab_pin.sym} 4220 2640 0 1 {name=p255 lab=VSS}
+C {lab_pin.sym} 4220 2610 0 1 {name=p250 lab=VIN}
+C {lab_pin.sym} 4180 2640 0 0 {name=p251 lab=RUN}
+C {lab_pin.sym} 4220 2670 0 1 {name=p252 lab=RUNB}
+C {lab_pin.sym} 4220 2640 0 1 {name=p253 lab=VIN}
 T {} 4260 2590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4200 2760 0 0 {name=M83 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 4220 2730 0 1 {name=p256 lab=VIN}
-C {lab_pin.sym} 4180 2760 0 0 {name=p257 lab=RUN}
-C {lab_pin.sym} 4220 2790 0 1 {name=p258 lab=RUNB}
-C {lab_pin.sym} 4220 2760 0 1 {name=p259 lab=VIN}
-T {} 4260 2710 0 0 0.2 0.2 {}
-C {iopin.sym} -200 -100 0 0 {name=p260 lab=VIN}
-C {iopin.sym} -200 -80 0 0 {name=p261 lab=VSS}
-C {ipin.sym} -200 -60 0 0 {name=p262 lab=EN}
-C {opin.sym} -200 -40 0 0 {name=p263 lab=EN_I}
-C {opin.sym} -200 -20 0 0 {name=p264 lab=ENB_I}
-C {iopin.sym} -200 0 0 0 {name=p265 lab=VG}
-C {ipin.sym} -200 20 0 0 {name=p266 lab=FB}
-C {ipin.sym} -200 40 0 0 {name=p267 lab=VREF}
+C {iopin.sym} -200 -100 0 0 {name=p254 lab=VIN}
+C {iopin.sym} -200 -80 0 0 {name=p255 lab=VSS}
+C {ipin.sym} -200 -60 0 0 {name=p256 lab=EN}
+C {opin.sym} -200 -40 0 0 {name=p257 lab=EN_I}
+C {opin.sym} -200 -20 0 0 {name=p258 lab=ENB_I}
+C {iopin.sym} -200 0 0 0 {name=p259 lab=VG}
+C {ipin.sym} -200 20 0 0 {name=p260 lab=FB}
+C {ipin.sym} -200 40 0 0 {name=p261 lab=VREF}

@@ -89,19 +89,18 @@ groups = [
         p("M57", "VG", "PEB", "VIN", 1, 0.8, 1, "pull-up, about 120 ua at 1.8 v; a fixed current so pg stays a clean decision"),
         c("C2", "VG", "VSS", "30f", "wire load, vg route in this cell"),
     ]),
-    ("pre-charge latch", [
+    ("pre-charge one-shot", [
         n("M60", "DONEB", "PG", "VSS", 0.5, 0.15, 1, "level detect"),
         p("M61", "DONEB", "PG", "VIN", 1, 0.15, 1, "level detect"),
         n("M62", "DONE", "DONEB", "VSS", 0.5, 0.15, 1, ""),
         p("M63", "DONE", "DONEB", "VIN", 1, 0.15, 1, ""),
-        n("M64", "ARM", "DONE", "VSS", 0.5, 0.15, 1, "arm = nor(done, armb)"),
-        n("M65", "ARM", "ARMB", "VSS", 0.5, 0.15, 1, ""),
-        p("M66", "N1", "DONE", "VIN", 1, 0.15, 1, ""),
-        p("M67", "ARM", "ARMB", "N1", 1, 0.15, 1, ""),
-        n("M68", "ARMB", "ENB_I", "VSS", 0.5, 0.15, 1, "armb = nor(enb_i, arm): sleep re-arms"),
-        n("M69", "ARMB", "ARM", "VSS", 0.5, 0.15, 1, ""),
-        p("M70", "N2", "ENB_I", "VIN", 1, 0.15, 1, ""),
-        p("M71", "ARMB", "ARM", "N2", 1, 0.15, 1, ""),
+        p("M64", "ARM", "EN_I", "VIN", 1, 0.5, 1, "arms in sleep; l 0.5 keeps its off leakage far below m66"),
+        n("M65", "ARM", "DONE", "VSS", 1, 0.15, 1, "disarms once vg reaches its level"),
+        n("M66", "ARM", "EN_I", "LK", 0.5, 0.5, 1, "no leak current in sleep"),
+        n("M67", "LK", "VREF", "VSS", 0.42, 4, 1, "tens of na from vref near threshold, so arm has one dc state in regulation"),
+        ("m", "C3", 10, 10, "ARM", "VSS", "about 200 ff: arm holds for a microsecond against m66"),
+        n("M68", "ARMB", "ARM", "VSS", 0.5, 0.15, 1, ""),
+        p("M69", "ARMB", "ARM", "VIN", 1, 0.15, 1, ""),
         n("M72", "PE", "ARMB", "VSS", 0.5, 0.15, 1, "pe = nor(armb, enb_i)"),
         n("M73", "PE", "ENB_I", "VSS", 0.5, 0.15, 1, ""),
         p("M74", "N3", "ARMB", "VIN", 1, 0.15, 1, ""),
@@ -130,6 +129,8 @@ for column, (title, devices) in enumerate(groups):
             schematic.mos(item[0], x, y, *item[1:])
         elif item[0] == "r":
             schematic.res(x, y, *item[1:])
+        elif item[0] == "m":
+            schematic.mim(x, y, *item[1:])
         else:
             schematic.wire_load(x, y, *item[1:])
 schematic.pins(ports)
