@@ -26,7 +26,7 @@ DEMO_RUN := build/signoff/jaldo.sim.cycle/spec/cycle/tt_27C_1v80
 
 demo: netlists
 	signoff sim signoff/jaldo.toml cycle --corner tt_27C_1v80
-	python3 scripts/plot.py $(DEMO_RUN)/cycle.txt build/cycle_tt.png --title "jaldo cycle, schematic, tt 27 C 1.8 V"
+	python3 scripts/plot.py cycle $(DEMO_RUN)/cycle.txt build/cycle_tt.png --title "jaldo cycle, schematic, tt 27 C 1.8 V"
 	@echo "plot: build/cycle_tt.png"
 
 # bias and divider schematics are typed out by their scripts
@@ -35,3 +35,16 @@ TYPED := jaldo_bias jaldo_div jaldo_wake
 .PHONY: schematics
 schematics:
 	for cell in $(TYPED); do python3 xschem/scripts/$$cell.py xschem/$$cell.sch; done
+
+# datasheet plots, committed under doc/plots and made by this target
+CORNERS := tt_27C_1v80,ss_m20C_1v62,ff_85C_1v98
+
+.PHONY: plots
+plots: netlists
+	mkdir -p doc/plots
+	signoff sim signoff/jaldo.toml cycle --corner tt_27C_1v80 --out build/plots_cycle
+	signoff sim signoff/jaldo.toml wake --corner $(CORNERS) --out build/plots_wake
+	signoff sim signoff/jaldo.toml step --corner $(CORNERS) --out build/plots_step
+	python3 scripts/plot.py cycle build/plots_cycle/spec/cycle/tt_27C_1v80/cycle.txt doc/plots/cycle_tt.png --title "cycle, schematic, tt 27 C 1.8 V"
+	python3 scripts/plot.py wake build/plots_wake/spec/wake doc/plots/wake.png --title "wake at 1 mA from EN rising, schematic"
+	python3 scripts/plot.py step build/plots_step/spec/step doc/plots/step.png --title "load step 0.5 to 5 mA in 100 ns, schematic"

@@ -1,6 +1,6 @@
 * jaldo wake, booster dead band, peak currents, quiescent and sleep current, clamp release
 
-xwake vin vss en en_i enb_i vg fb vref jaldo_wake
+xwake vin vss en en_i enb_i vg fb vref vout jaldo_wake
 vvin vin 0 {vdd}
 vvss vss 0 0
 cen_i en_i 0 0.3p
@@ -16,6 +16,12 @@ vimeas vg_src vg 0
 
 vvref vref_src 0 0.5
 rvref vref_src vref 10k
+
+* the pass array on its own supply sets vout, so the replica sees the vgs of the corner: 50 ua while iq is read,
+* then 5 ma, so the load-scaled limits are open for the sweep
+xpass vpass vg vout vss jaldo_pass
+vvpass vpass 0 {vdd}
+iload vout vss pwl(0 0 0.25u 50u 21u 50u 22u 5m 245u 5m 245.1u 0)
 
 * fb from the divider's thevenin resistance; error held at zero, then swept -110 to +110 mV
 vfb fb_src 0 pwl(0 0.5 21u 0.5 22u 0.39 242u 0.61 245u 0.5)

@@ -4,7 +4,7 @@
 .param iload=5m
 
 * the top level drawn out so that fb can be opened for ac alone
-xwake vin vss en en_i enb_i vg fb_div vref jaldo_wake
+xwake vin vss en en_i enb_i vg fb_div vref vout jaldo_wake
 xbias vin vss en_i enb_i ib_ea jaldo_bias
 xea vin vss vref fb_ea vg ib_ea jaldo_ea
 xpass vin vg vout vss jaldo_pass

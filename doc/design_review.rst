@@ -3,6 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan, and who worked
 concrete cases through it by hand from the kit's model cards. A second review of the plan added cases S1 and S2.
+Changes to the architecture made while building, R1 and R2, were worked through the same way.
 Each finding below was fixed in the plan. The last column names the bench or test that shows the fix, and
 ``pending`` where that part is not built yet.
 
@@ -88,3 +89,19 @@ Each finding below was fixed in the plan. The last column names the bench or tes
      - The dead band is wider than both 3-sigma offsets and the systematic error added together.
      - ``boost`` prints the band's edges; the check that no sample of the mismatch run drives the booster is
        pending.
+   * - R1
+     - A minimum load of 25 uA is added in the divider cell, cut in sleep by its own switch. At 50 uA the follower
+       then carries 75 uA, so its output pole and the end of a falling ramp are less severe. The case worked
+       through was ground current at tt (41 uA against 60 uA) and sleep current with the switch's leakage at ff
+       85 C and 1.98 V.
+     - medium
+     - Kept, since it fixes the cycle's ramp-end error of 30.06 mV at tt.
+     - ``iq`` at tt, ``sleep`` at every corner, ``cycle`` at every corner, ``div`` prints the string and load
+       current.
+   * - R2
+     - The pre-charge latch had two DC states in regulation, so a DC sweep could settle it half on and load VG.
+       It is replaced by a one-shot whose ARM node is held low in regulation by a leak of tens of nA. The case
+       worked through was a leak strong enough to end the pre-charge before VG reaches its level at ff 85 C.
+     - high
+     - The leak is an NMOS biased at VREF, about 40 nA at ff 85 C against 200 fF on ARM.
+     - ``dc`` with 30 mismatch samples at every corner; ``wake`` at every corner.

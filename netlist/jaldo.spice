@@ -3,7 +3,7 @@
 .subckt jaldo VIN VOUT VREF EN VSS
 
 * power-down and fast wake
-xwake VIN VSS EN en_i enb_i vg fb VREF jaldo_wake
+xwake VIN VSS EN en_i enb_i vg fb VREF VOUT jaldo_wake
 
 * reference current and error amplifier
 xbias VIN VSS en_i enb_i ib_ea jaldo_bias

@@ -32,14 +32,52 @@ def cycle(record, output, title):
     figure.savefig(output, dpi=90)
 
 
+CORNER_COLOURS = {"tt": "tab:blue", "ss": "tab:green", "ff": "tab:red"}
+
+
+def corner_records(runs, bench):
+    records = []
+    for folder in sorted(Path(runs).glob("*")):
+        record = folder / f"{bench}.txt"
+        if folder.is_dir() and record.exists():
+            records.append((folder.name, record))
+    if not records:
+        raise measure.MeasureError(f"no {bench}.txt under {runs}")
+    return records
+
+
+def overlay(runs, output, title, bench, signal, window_us, shift_us, ylabel, limit=None):
+    figure, axis = plt.subplots(figsize=(7, 3.6))
+    for corner, record in corner_records(runs, bench):
+        time, (trace,) = measure.load(record, [signal])
+        shown = (time * 1e6 >= window_us[0]) & (time * 1e6 <= window_us[1])
+        axis.plot(time[shown] * 1e6 - shift_us, trace[shown], lw=0.9, label=corner,
+                  color=CORNER_COLOURS.get(corner[:2], None))
+    if limit is not None:
+        axis.axhline(limit, color="grey", ls="--", lw=0.8)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel(ylabel)
+    axis.set_title(title)
+    axis.grid(alpha=0.3)
+    axis.legend(loc="lower right")
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record")
+    parser.add_argument("kind", choices=["cycle", "wake", "step"])
+    parser.add_argument("record", help="cycle.txt for a cycle, the bench's run folder of corners otherwise")
     parser.add_argument("output")
-    parser.add_argument("--title", default="jaldo cycle")
+    parser.add_argument("--title", default="jaldo")
     args = parser.parse_args()
     try:
-        cycle(args.record, args.output, args.title)
+        if args.kind == "cycle":
+            cycle(args.record, args.output, args.title)
+        elif args.kind == "wake":
+            overlay(args.record, args.output, args.title, "wake", "v(vout)", (0.5, 4.0), 1.0, "VOUT (V)", 1.1)
+        else:
+            overlay(args.record, args.output, args.title, "step", "v(vout)", (9.5, 14.0), 10.0, "VOUT (V)")
     except measure.MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

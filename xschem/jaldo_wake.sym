@@ -20,6 +20,7 @@ B 5 77.5 -52.5 82.5 -47.5 {name=ENB_I dir=out}
 B 5 77.5 -32.5 82.5 -27.5 {name=VG dir=inout}
 B 5 -82.5 -12.5 -77.5 -7.5 {name=FB dir=in}
 B 5 -82.5 7.5 -77.5 12.5 {name=VREF dir=in}
+B 5 -82.5 27.5 -77.5 32.5 {name=VOUT dir=in}
 T {VIN} -55 -75 0 0 0.2 0.2 {}
 L 7 -80 -50 -60 -50 {}
 T {VSS} -55 -55 0 0 0.2 0.2 {}
@@ -29,6 +30,8 @@ L 7 -80 -10 -60 -10 {}
 T {FB} -55 -15 0 0 0.2 0.2 {}
 L 7 -80 10 -60 10 {}
 T {VREF} -55 5 0 0 0.2 0.2 {}
+L 7 -80 30 -60 30 {}
+T {VOUT} -55 25 0 0 0.2 0.2 {}
 L 7 60 -70 80 -70 {}
 T {EN_I} 55 -75 0 1 0.2 0.2 {}
 L 7 60 -50 80 -50 {}

@@ -29,8 +29,19 @@ def c(name, net, ground, value, reason):
     return ("c", name, value, net, ground, reason)
 
 
-A_SOURCE = 1.32
-A_SINK = 1.55
+def mim(name, top, bottom, side, reason):
+    return ("m", name, side, side, top, bottom, reason)
+
+
+A_SOURCE = 1.2
+A_SINK = 1.25
+FIRST_GAIN = 4
+SOURCE_GAIN = 24
+SINK_GAIN = 26
+CLAMP_RATIO = 40
+SINK_STOP = 1
+SOURCE_STOP = 1
+LEAD_SIDE = 9.2
 
 
 groups = [
@@ -42,37 +53,59 @@ groups = [
         n("M5", "VG", "ENB_I", "VSS", 2, 0.5, 1, "empties 12 pf at vg in a few ns; l 0.5 for leakage at 1.98 v"),
     ]),
     ("booster input", [
-        nat("M10", "DA", "FB", "TAIL", 100, 0.9, 10, "w*l 90 um2: 0.9 mv offset for the pair"),
-        nat("M11", "DB", "VREF", "TAIL", 100, 0.9, 10, "w*l 90 um2: 0.9 mv offset for the pair"),
-        r("R1", "TAIL", "TB", 1300, "about 1.2 mohm: 0.5 ua tail set by vref less the native vgs"),
+        nat("M10", "DA", "FB", "TAIL", 100, 0.9, 10, "w*l 90 um2: pair offset 3.7 mv at 3 sigma"),
+        nat("M11", "DB", "VREF", "TAIL", 100, 0.9, 10, "w*l 90 um2: pair offset 3.7 mv at 3 sigma"),
+        r("R1", "TAIL", "TB", 1100, "about 1 mohm: 0.6 ua tail from vref less the native vgs"),
         n("M12", "TB", "EN_I", "VSS", 1, 0.5, 1, "tail switch, zero current in sleep"),
-        r("R5", "TAIL", "TC", 325, "4 x the tail while pre-charging, so the mirrors start fast; the band is a ratio and stays"),
-        n("M17", "TC", "PE", "VSS", 1, 0.5, 1, "start-up tail switch"),
-        lvt("M13", "DA", "DA", "VIN", 4, 8, 4, "long l for matching; lvt keeps the pair in headroom at 1.62 v"),
-        lvt("M14", "DB", "DB", "VIN", 4, 8, 4, "long l for matching; lvt keeps the pair in headroom at 1.62 v"),
-        lvt("M15", "DI", "DA", "VIN", 2, 8, 2, "half of the fb-side current"),
-        n("M16", "DI", "DI", "VSS", 2, 8, 2, "fb-side current in nmos for the ratio tests"),
+        lvt("M13", "DA", "DA", "VIN", 1, 2, 1, "l 2 for matching, small so da stays fast"),
+        lvt("M14", "DB", "DB", "VIN", 1, 2, 1, "l 2 for matching, small so db stays fast"),
+        lvt("M15", "DI", "DA", "VIN", 1, 2, 1, "fb-side current"),
+        n("M16", "DI", "DI", "VSS", 1, 2, 1, "fb-side current in nmos for both comparisons"),
         c("C1", "FB", "VSS", "10f", "wire load, fb route"),
+        mim("C3", "VOUT", "DI", LEAD_SIDE, "170 ff lead from vout past the slow da; none on db, which a fast vout rise would lift above vin"),
     ]),
     ("dead band", [
-        lvt("M20", "XS", "DB", "VIN", 2, 8, 2, "half of the vref-side current"),
-        n("M21", "XS", "DI", "VSS", round(2 * A_SOURCE, 2), 8, 2, f"{A_SOURCE} x half the fb-side current: source edge near -15 mv"),
-        lvt("M22", "XK", "DB", "VIN", round(2 * A_SINK, 2), 8, 2, f"{A_SINK} x half the vref-side current: sink edge near +15 mv"),
-        n("M23", "XK", "DI", "VSS", 2, 8, 2, "half of the fb-side current"),
+        lvt("M20", "XS", "DB", "VIN", 1, 2, 1, "vref-side current"),
+        n("M21", "XS", "DI", "VSS", A_SOURCE, 2, 1, f"{A_SOURCE} x the fb-side current: source edge near -14 mv"),
+        lvt("M22", "XK", "DB", "VIN", A_SINK, 2, 1, f"{A_SINK} x the vref-side current: sink edge near +14 mv"),
+        n("M23", "XK", "DI", "VSS", 1, 2, 1, "fb-side current"),
     ]),
     ("source output", [
-        n("M30", "XS", "XS", "VSS", 1, 0.5, 1, "takes the excess beyond the band; small so xs moves fast"),
-        n("M31", "YS", "XS", "VSS", 6, 0.5, 2, "x6"),
-        p("M32", "YS", "YS", "VIN", 0.5, 0.5, 1, "unit of the output mirror"),
-        p("M33", "VG", "YS", "VIN", 36, 0.5, 8, "x72: 70 ua at -100 mv error, saturated down to 0.3 v"),
+        n("M30", "XS", "XS", "VSS", 1, 1, 1, "takes the excess beyond the band; small so xs moves fast"),
+        n("M31", "YS", "XS", "SM", FIRST_GAIN, 1, FIRST_GAIN, f"x{FIRST_GAIN} in 1 um fingers like m30"),
+        p("M32", "YS", "YS", "VIN", 1, 0.5, 1, "unit of the output mirror"),
+        p("M33", "VG", "YS", "VIN", SOURCE_GAIN, 0.5, SOURCE_GAIN, f"x{SOURCE_GAIN} in 1 um fingers like m32: the pair tapers it"),
         p("M34", "YS", "RUN", "VIN", 0.5, 0.15, 1, "holds m33 off in sleep and while pre-charging"),
+        lvt("M35", "YS", "DB", "VIN", 0.42, 8, 1, "bleed of about 30 na: turns m33 off within 100 ns once the excess ends"),
+    ]),
+    ("source clamp", [
+        lvt("M39", "CN", "DB", "VIN", 0.42, 8, 1, "clamp bias, a tenth of the vref-side current"),
+        n("M37", "CN", "CN", "CM", 1, 1, 1, "level shift, matched to m36"),
+        n("M38", "CM", "CM", "VSS", CLAMP_RATIO, 1, 8, f"x{CLAMP_RATIO} of m30: m30 sits just below conduction while clamped"),
+        n("M36", "VIN", "CN", "XS", 1, 1, 1, "as m37, and strong enough to hold xs when fb is far above vref"),
     ]),
     ("sink output", [
-        p("M40", "XK", "XK", "VIN", 1, 0.5, 1, "takes the deficit beyond the band; small so xk moves fast"),
-        p("M41", "YK", "XK", "VIN", 8, 0.5, 2, "x8"),
-        n("M42", "YK", "YK", "VSS", 0.5, 0.5, 1, "unit of the output mirror"),
-        n("M43", "VG", "YK", "VSS", 48, 0.5, 8, "x96: 70 ua at +100 mv error"),
+        p("M40", "XK", "XK", "VIN", 1, 1, 1, "takes the deficit beyond the band; standard vt keeps m22 saturated at ff 85 c"),
+        p("M41", "YK", "XK", "SL", FIRST_GAIN, 1, FIRST_GAIN, f"x{FIRST_GAIN} in 1 um fingers like m40"),
+        n("M42", "YK", "YK", "VSS", 1, 0.5, 1, "unit of the output mirror"),
+        n("M43", "VG", "YK", "VSS", SINK_GAIN, 0.5, SINK_GAIN, f"x{SINK_GAIN} in 1 um fingers like m42: the pair tapers it"),
         n("M44", "YK", "RUNB", "VSS", 0.5, 0.15, 1, "holds m43 off in sleep and while pre-charging"),
+        n("M45", "YK", "DI", "VSS", 0.42, 8, 1, "bleed of about 30 na: turns m43 off within 100 ns once the deficit ends"),
+    ]),
+    ("sink clamp", [
+        n("M49", "PN", "DI", "VSS", 0.42, 8, 1, "clamp bias, a tenth of the fb-side current"),
+        p("M47", "PN", "PN", "PM", 1, 1, 1, "level shift, matched to m46"),
+        p("M48", "PM", "PM", "VIN", CLAMP_RATIO, 1, 8, f"x{CLAMP_RATIO} of m40: m40 sits just below conduction while clamped"),
+        p("M46", "VSS", "PN", "XK", 1, 1, 1, "as m47, and strong enough to hold xk when fb is far below vref"),
+    ]),
+    ("load-scaled limits", [
+        nat("M90", "RP", "VG", "VOUT", 5, 0.6, 1, "replica of a pass finger at 1/4 width: 1/800 of the pass current"),
+        p("M96", "RH", "ENB_I", "VIN", 8, 0.5, 2, "replica header: a native conducts at vgs 0, so it is cut in sleep; l 0.5 for leakage at 85 c, wide for a small drop"),
+        lvt("M91", "RP", "RP", "RH", 1, 0.5, 1, "small, so rp follows a falling replica current within 100 ns"),
+        lvt("M95", "SL", "RP", "RH", SINK_STOP, 0.5, SINK_STOP, f"x{SINK_STOP} limit on m41: about 2.5 ua of sink at 50 ua load, falling with the pass current"),
+        lvt("M92", "RN", "RP", "RH", 1, 0.5, 1, "replica current for the source limit"),
+        n("M93", "RN", "RN", "VSS", 1, 1, 1, "replica current in nmos"),
+        n("M97", "SM", "RN", "VSS", SOURCE_STOP, 1, SOURCE_STOP, f"x{SOURCE_STOP} limit on m31: about 2.5 ua of source at 50 ua load, so it cannot ring the light-load loop"),
     ]),
     ("pre-charge level", [
         r("R2", "VG", "VGD", 140, "130 kohm top of the vg divider"),
@@ -94,11 +127,11 @@ groups = [
         p("M61", "DONEB", "PG", "VIN", 1, 0.15, 1, "level detect"),
         n("M62", "DONE", "DONEB", "VSS", 0.5, 0.15, 1, ""),
         p("M63", "DONE", "DONEB", "VIN", 1, 0.15, 1, ""),
-        p("M64", "ARM", "EN_I", "VIN", 1, 0.5, 1, "arms in sleep; l 0.5 keeps its off leakage far below m66"),
+        p("M64", "ARM", "EN_I", "VIN", 1, 0.5, 1, "arms in sleep; l 0.5 keeps its off leakage far below the leak"),
         n("M65", "ARM", "DONE", "VSS", 1, 0.15, 1, "disarms once vg reaches its level"),
         n("M66", "ARM", "EN_I", "LK", 0.5, 0.5, 1, "no leak current in sleep"),
         n("M67", "LK", "VREF", "VSS", 0.42, 4, 1, "tens of na from vref near threshold, so arm has one dc state in regulation"),
-        ("m", "C3", 10, 10, "ARM", "VSS", "about 200 ff: arm holds for a microsecond against m66"),
+        mim("C5", "ARM", "VSS", 10, "about 200 ff: arm holds for a microsecond against the leak"),
         n("M68", "ARMB", "ARM", "VSS", 0.5, 0.15, 1, ""),
         p("M69", "ARMB", "ARM", "VIN", 1, 0.15, 1, ""),
         n("M72", "PE", "ARMB", "VSS", 0.5, 0.15, 1, "pe = nor(armb, enb_i)"),
@@ -117,7 +150,7 @@ groups = [
 ]
 
 ports = [("iopin", "VIN"), ("iopin", "VSS"), ("ipin", "EN"), ("opin", "EN_I"), ("opin", "ENB_I"),
-         ("iopin", "VG"), ("ipin", "FB"), ("ipin", "VREF")]
+         ("iopin", "VG"), ("ipin", "FB"), ("ipin", "VREF"), ("ipin", "VOUT")]
 
 schematic = Schematic(__file__)
 for column, (title, devices) in enumerate(groups):
