@@ -48,3 +48,8 @@ plots: netlists
 	python3 scripts/plot.py cycle build/plots_cycle/spec/cycle/tt_27C_1v80/cycle.txt doc/plots/cycle_tt.png --title "cycle, schematic, tt 27 C 1.8 V"
 	python3 scripts/plot.py wake build/plots_wake/spec/wake doc/plots/wake.png --title "wake at 1 mA from EN rising, schematic"
 	python3 scripts/plot.py step build/plots_step/spec/step doc/plots/step.png --title "load step 0.5 to 5 mA in 100 ns, schematic"
+
+# results table of the last whole signoff run, for the README and the datasheet
+.PHONY: results
+results:
+	python3 scripts/results_table.py signoff/jaldo.toml build/signoff/jaldo/spec/values.csv

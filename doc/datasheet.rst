@@ -43,14 +43,19 @@ dominant pole is at VG, and the second is at VOUT at gm of the pass array over 1
 carries a 25 uA minimum load, so the follower never runs below 75 uA.
 
 When EN falls, the bias, amplifier, booster, divider and minimum load are cut and VG is clamped to VSS. The native
-array still conducts at VGS 0, so an unloaded VOUT floats up to a few hundred mV until the array's current meets the
-output's leakage. Sleep current is measured at that balance.
+array still conducts at VGS 0, so an unloaded VOUT is held by that current against the output's leakage and moves
+only slowly. Sleep current is read over the last 100 us of a 1 ms transient, from VOUT at 0 V and at 1 V.
 
 When EN rises, the clamp releases within a few ns and a pull-up charges VG to an absolute level near 1.15 V, set by
 a comparator against VREF, while the bias starts. The pre-charge ends when VG reaches the level, and the amplifier
 settles the rest.
 
-BOOSTER_TEXT
+A booster in the wake block helps the amplifier when FB leaves a dead band around VREF. A small native pair
+compares FB with VREF, and mirror ratios set the band's edges near +-14 mV at FB. Beyond an edge the booster
+sources or sinks current at VG in proportion to the error, about 0.5 uA/mV up to 14-25 uA at 100 mV. A replica of
+one pass finger (gate VG, source VOUT) limits both outputs to about the replica's current, so at light load the
+booster can neither pull VG below its light-load level nor lift it far above. Inside the band the booster is idle,
+so the amplifier alone sets VOUT and the phase margin.
 
 Characteristics
 ---------------
@@ -85,6 +90,7 @@ Blocks
    * - jaldo_div
      - two interleaved res_high_po strings with dummies, cut-off switch, feed-forward MIM, 25 uA minimum load
    * - jaldo_wake
-     - EN buffer, VG clamp, VG pre-charge with its one-shot, VG booster with its dead band
+     - EN buffer, VG clamp, VG pre-charge with its one-shot, VG booster with its dead band and its replica of a
+       pass finger (this cell also takes VOUT)
    * - jaldo_cout
      - 100 pF of cap_mim_m3_1 from VOUT to VSS

@@ -28,8 +28,8 @@ Booster oscillation during wake
 With the booster's outputs connected, VOUT rang through the wake (settling 3.15 us, peak 1.574 V at tt). The band
 mirrors used L = 8 um and put poles near 1 MHz inside the loop, their nodes collapsed when the error was large, and
 the output was an on/off current of 70 uA into about 14 pF at VG, so it overdrove VG in both directions. With the
-two output devices removed the same circuit settled in 0.91 us with a 1.018 V peak. The fix is described under
-the booster rework below.
+two output devices removed the same circuit settled in 0.91 us with a 1.018 V peak. The booster was reworked as
+below.
 
 Tracking error at the end of the light-load ramp
 ------------------------------------------------
@@ -63,3 +63,68 @@ The latch was replaced by a one-shot: the ARM node is charged in sleep, discharg
 held low in regulation by a leak of a few tens of nA from an NMOS biased at VREF, so ARM has one DC state. A first
 leak made from a native device at VGS 0 drew 1.4 uA at ff 85 C and ended the pre-charge early, so the leak device
 was changed. The mismatch run then gave 0.992-1.009 V at ss and ff.
+
+Booster rework
+--------------
+
+The reworked booster keeps the native pair and sets its band edges by mirror ratios, but its mirrors use L = 2 um,
+its output current tapers with the error at about 0.5 uA/mV, and a replica of one pass finger at a quarter width
+(gate VG, source VOUT) limits both outputs in proportion to the pass current. These failures were met on the way,
+each in the whole circuit at tt unless named.
+
+1. The first sink stop drove a large NMOS gate from a copy of the replica's nanoamp current, so the limit lagged
+   by microseconds. VG fell to 0.84 V at 50 uA and VOUT cycled by 65 mV. The limit is now a PMOS driven directly
+   from the replica's small diode node.
+2. Limit cycles with a period of 210-290 ns appeared at 0.5 mA and 5 mA whenever the output's slope near the band
+   edge exceeded about 0.5 uA/mV. The comparison nodes collapsed to the rails and took 100 ns to recover, and the
+   input mirror nodes had poles at 3-5 MHz from the pair's drain capacitance at 0.1-0.3 uA. Clamps now hold the
+   comparison nodes just below conduction, bleeds of about 30 nA turn the output mirrors off within 100 ns, and a
+   170 fF lead from VOUT to the FB-side mirror node cuts the booster's phase lag at 2 MHz from about 40 to 18
+   degrees. The slope is held at 0.5 uA/mV, so the peak current is 14-25 uA at 100 mV beyond the edge instead of
+   the planned 50-100 uA.
+3. The output mirrors gave a gain of about 55 instead of 160, because narrow diode devices and wide output fingers
+   do not match at these widths. Every mirror now uses 1 um fingers.
+4. Leakage of 0.24 uA from the sink inside the band moved VOUT by 4 mV, since the amplifier's transconductance is
+   only about 0.12 uA/mV. The bleeds and clamp levels now keep the outputs below a few nA inside the band.
+5. At ff 85 C the sink leaked 0.8-1.7 uA at zero error, because its comparison node sat within 0.15 V of VIN with
+   lvt devices and pushed the ratio device into triode. The loop gain collapsed and the wake oscillated. The sink
+   mirror and clamp use standard-threshold devices.
+6. A first lead capacitor on FB loaded the divider and gave a 21 mV rebound after the wake. The lead is taken from
+   VOUT. A second lead on the VREF-side node was dropped, because the VOUT rise at wake lifted that node above VIN
+   and fired the sink the wrong way.
+7. After the step from 5 mA to 50 uA the booster's source current near its edge lifted VOUT again by 20-26 mV, and
+   at ff a sink limit of three replica currents pulled VG 60 mV below its light-load level. Both limits are now one
+   replica current.
+8. The replica's header switch with L = 0.15 um leaked at ff 85 C, and its drop at 5 mA starved the sink. It is now
+   W 8 um, L 0.5 um.
+9. The boost bench first held VOUT at a fixed 1.0 V, which gave the replica a wrong VGS at the other corners. The
+   bench now drives the pass array from its own supply, so the replica sees each corner's own VGS.
+
+Booster offset under mismatch
+-----------------------------
+
+The first mismatch run of the dc bench with the reworked booster failed the row boost_idle in 6 of 30 samples at
+every corner: in those samples the booster drove 120-280 nA into or out of VG somewhere in the line and load sweep.
+The band's centre had a sigma of 4.2-4.6 mV, mostly from the L = 2 um mirror devices, since pfet_01v8_lvt mismatch
+is about 10.9 mV um. The band edges printed by the boost bench are where the output reaches 5 uA, and the booster
+already conducts 100 nA some 6-7 mV inside them because of the taper.
+
+The mirrors went to L = 8 um, which brings each lvt device's share to about 0.75 mV at FB, and the centre sigma to
+about 2 mV (boost bench, 30 samples at each corner). Because the longer mirrors moved the band out to -18.4/+19.8
+mV at tt, the first gain stage went from x4 to x8 and the edge ratios to 1.18 and 1.19. At ff 85 C body effect
+lifted the sink clamp's level shifter, so the sink passed 20 nA inside the band, and its clamp mirror went from x40
+to x120. Bleed and clamp bias devices follow the mirrors at L = 12 um. With L = 20 um the bleeds left the boost
+bench without an operating point in sleep at ss -20 C, and mirrors of L = 12 um slowed the wake at tt to 1.62 us,
+so both were rejected. A first gain of x6 gave a faster wake at ff (1.36 us) but pushed the band to +16.7 mV at ss.
+
+boost_idle now holds in all 30 samples at every corner. The cost is a slower wake at ff 85 C, 1.65 us against
+0.93 us before, still within 2 us. The idle edges (-6.3 to -6.6 mV and +6.2 to +8.1 mV at FB) are still narrower
+than the booster's and the amplifier's 3-sigma offsets and the systematic error added together, about 13 mV, so
+this stays open in the pending list.
+
+Observations without a row
+--------------------------
+
+The cycle's wake at 50 uA peaks at 1.145 V at ff 85 C, and the 100 ns step from 5 mA to 50 uA peaks at 1.164 V
+(tt) and 1.180 V (ff). The wake ceiling of 1.1 V is a row at 1 mA only, and the cycle's windows leave 2 us after
+each fast edge out, so no row sees these peaks.

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had only the requirements and the plan, and who worked
 concrete cases through it by hand from the kit's model cards. A second review of the plan added cases S1 and S2.
 Changes to the architecture made while building, R1 and R2, were worked through the same way.
-Each finding below was fixed in the plan. The last column names the bench or test that shows the fix, and
+Each finding below was fixed in the plan or the design. The last column names the bench or test that shows the fix, and
 ``pending`` where that part is not built yet.
 
 .. list-table::
@@ -78,17 +78,22 @@ Each finding below was fixed in the plan. The last column names the bench or tes
        pulls VG to ground at 5 V/us. VG overshoots on its way back and VOUT can hunt around the band, while
        every row that uses heavier loads still passes.
      - high
-     - The booster's current tapers with the error. The cycle bench adds a 100 ns step from 5 mA to 50 uA and a
-       wake at 50 uA.
-     - ``cycle`` at every corner.
+     - The booster's current tapers with the error at about 0.5 uA/mV, and a replica of one pass finger limits
+       its sink and source to about one replica current, so the sink stops near VG's light-load level. The cycle
+       bench has a 100 ns step from 5 mA to 50 uA at 87 us and a wake at 50 uA at 105 us.
+     - ``cycle`` at every corner (function_all). The waveforms at 87 us and 105 us were read at the three corners
+       and settle after one undershoot.
    * - S2
      - With a 10 mV dead band, 3-sigma offsets of 9 mV in the booster and 4.5 mV in the amplifier, and 2.5 mV of
        systematic error, the amplifier's balance point can sit outside the band. The booster then overrides the
        amplifier and joins a loop compensated without it, which a DC sweep does not see.
      - high
-     - The dead band is wider than both 3-sigma offsets and the systematic error added together.
-     - ``boost`` prints the band's edges; the check that no sample of the mismatch run drives the booster is
-       pending.
+     - The booster's mirrors use L = 8 um, so its band centre has a sigma of about 2 mV, and its band edges are
+       set near +-13.5 mV at FB (5 uA). The dc mismatch run fails any sample in which the booster drives more
+       than 100 nA into or out of VG anywhere over line and load. The booster starts to conduct about 6.5 mV from
+       the centre, which is still narrower than the offsets and systematic error added together.
+     - ``boost_idle`` (dc, 30 mismatch samples at every corner); ``boost`` prints both the 5 uA and the 100 nA
+       edges. The remaining width is on the pending list.
    * - R1
      - A minimum load of 25 uA is added in the divider cell, cut in sleep by its own switch. At 50 uA the follower
        then carries 75 uA, so its output pole and the end of a falling ramp are less severe. The case worked

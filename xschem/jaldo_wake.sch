@@ -60,7 +60,7 @@ C {lab_pin.sym} 720 -30 0 1 {name=p21 lab=DA}
 C {lab_pin.sym} 680 0 0 0 {name=p22 lab=FB}
 C {lab_pin.sym} 720 30 0 1 {name=p23 lab=TAIL}
 C {lab_pin.sym} 720 0 0 1 {name=p24 lab=VSS}
-T {w*l 90 um2: pair offset 3.7 mv at 3 sigma} 760 -50 0 0 0.2 0.2 {}
+T {w*l 90 um2: pair offset 2.7 mv at 3 sigma} 760 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 700 120 0 0 {name=M11 W=100 L=0.9 nf=10 mult=1 model=nfet_03v3_nvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -69,7 +69,7 @@ C {lab_pin.sym} 720 90 0 1 {name=p25 lab=DB}
 C {lab_pin.sym} 680 120 0 0 {name=p26 lab=VREF}
 C {lab_pin.sym} 720 150 0 1 {name=p27 lab=TAIL}
 C {lab_pin.sym} 720 120 0 1 {name=p28 lab=VSS}
-T {w*l 90 um2: pair offset 3.7 mv at 3 sigma} 760 70 0 0 0.2 0.2 {}
+T {w*l 90 um2: pair offset 2.7 mv at 3 sigma} 760 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 700 240 0 0 {name=R1 L=1100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 700 210 0 0 {name=p29 lab=TAIL}
 C {lab_pin.sym} 700 270 0 0 {name=p30 lab=TB}
@@ -84,7 +84,7 @@ C {lab_pin.sym} 680 360 0 0 {name=p33 lab=EN_I}
 C {lab_pin.sym} 720 390 0 1 {name=p34 lab=VSS}
 C {lab_pin.sym} 720 360 0 1 {name=p35 lab=VSS}
 T {tail switch, zero current in sleep} 760 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 480 0 0 {name=M13 W=1 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 480 0 0 {name=M13 W=1 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -92,8 +92,8 @@ C {lab_pin.sym} 720 450 0 1 {name=p36 lab=VIN}
 C {lab_pin.sym} 680 480 0 0 {name=p37 lab=DA}
 C {lab_pin.sym} 720 510 0 1 {name=p38 lab=DA}
 C {lab_pin.sym} 720 480 0 1 {name=p39 lab=VIN}
-T {l 2 for matching, small so da stays fast} 760 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 600 0 0 {name=M14 W=1 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {l 8 at w 1 runs at gm/id 6.3: 0.75 mv sigma at fb against 2.5 mv at l 2; l 12 gave 0.5 mv but slowed the wake release} 760 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 600 0 0 {name=M14 W=1 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -101,8 +101,8 @@ C {lab_pin.sym} 720 570 0 1 {name=p40 lab=VIN}
 C {lab_pin.sym} 680 600 0 0 {name=p41 lab=DB}
 C {lab_pin.sym} 720 630 0 1 {name=p42 lab=DB}
 C {lab_pin.sym} 720 600 0 1 {name=p43 lab=VIN}
-T {l 2 for matching, small so db stays fast} 760 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 720 0 0 {name=M15 W=1 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {as m13} 760 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 720 0 0 {name=M15 W=1 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -110,8 +110,8 @@ C {lab_pin.sym} 720 690 0 1 {name=p44 lab=VIN}
 C {lab_pin.sym} 680 720 0 0 {name=p45 lab=DA}
 C {lab_pin.sym} 720 750 0 1 {name=p46 lab=DI}
 C {lab_pin.sym} 720 720 0 1 {name=p47 lab=VIN}
-T {fb-side current} 760 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 840 0 0 {name=M16 W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {fb-side current, as m13} 760 670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 840 0 0 {name=M16 W=1 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -119,7 +119,7 @@ C {lab_pin.sym} 720 810 0 1 {name=p48 lab=DI}
 C {lab_pin.sym} 680 840 0 0 {name=p49 lab=DI}
 C {lab_pin.sym} 720 870 0 1 {name=p50 lab=VSS}
 C {lab_pin.sym} 720 840 0 1 {name=p51 lab=VSS}
-T {fb-side current in nmos for both comparisons} 760 790 0 0 0.2 0.2 {}
+T {fb-side current in nmos for both comparisons; l 8 at gm/id 13: 0.5 mv sigma at fb} 760 790 0 0 0.2 0.2 {}
 C {capa.sym} 700 960 0 0 {name=C1 value=10f m=1}
 C {lab_pin.sym} 700 930 0 0 {name=p52 lab=FB}
 C {lab_pin.sym} 700 990 0 0 {name=p53 lab=VSS}
@@ -129,7 +129,7 @@ C {lab_pin.sym} 700 1050 0 0 {name=p54 lab=VOUT}
 C {lab_pin.sym} 700 1110 0 0 {name=p55 lab=DI}
 T {170 ff lead from vout past the slow da; none on db, which a fast vout rise would lift above vin} 760 1030 0 0 0.2 0.2 {}
 T {dead band} 1400 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 0 0 0 {name=M20 W=1 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 0 0 0 {name=M20 W=1 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -138,7 +138,7 @@ C {lab_pin.sym} 1380 0 0 0 {name=p57 lab=DB}
 C {lab_pin.sym} 1420 30 0 1 {name=p58 lab=XS}
 C {lab_pin.sym} 1420 0 0 1 {name=p59 lab=VIN}
 T {vref-side current} 1460 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 120 0 0 {name=M21 W=1.2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1400 120 0 0 {name=M21 W=1.18 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -146,8 +146,8 @@ C {lab_pin.sym} 1420 90 0 1 {name=p60 lab=XS}
 C {lab_pin.sym} 1380 120 0 0 {name=p61 lab=DI}
 C {lab_pin.sym} 1420 150 0 1 {name=p62 lab=VSS}
 C {lab_pin.sym} 1420 120 0 1 {name=p63 lab=VSS}
-T {1.2 x the fb-side current: source edge near -14 mv} 1460 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 240 0 0 {name=M22 W=1.25 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {1.18 x the fb-side current: 100 na at -6.3 mv, 5 ua at -13.1 mv} 1460 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 240 0 0 {name=M22 W=1.19 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -155,8 +155,8 @@ C {lab_pin.sym} 1420 210 0 1 {name=p64 lab=VIN}
 C {lab_pin.sym} 1380 240 0 0 {name=p65 lab=DB}
 C {lab_pin.sym} 1420 270 0 1 {name=p66 lab=XK}
 C {lab_pin.sym} 1420 240 0 1 {name=p67 lab=VIN}
-T {1.25 x the vref-side current: sink edge near +14 mv} 1460 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 360 0 0 {name=M23 W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {1.19 x the vref-side current: 100 na at +7.6 mv, 5 ua at +13.1 mv} 1460 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 360 0 0 {name=M23 W=1 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -175,7 +175,7 @@ C {lab_pin.sym} 2080 0 0 0 {name=p73 lab=XS}
 C {lab_pin.sym} 2120 30 0 1 {name=p74 lab=VSS}
 C {lab_pin.sym} 2120 0 0 1 {name=p75 lab=VSS}
 T {takes the excess beyond the band; small so xs moves fast} 2160 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 120 0 0 {name=M31 W=4 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2100 120 0 0 {name=M31 W=8 L=1 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -183,7 +183,7 @@ C {lab_pin.sym} 2120 90 0 1 {name=p76 lab=YS}
 C {lab_pin.sym} 2080 120 0 0 {name=p77 lab=XS}
 C {lab_pin.sym} 2120 150 0 1 {name=p78 lab=SM}
 C {lab_pin.sym} 2120 120 0 1 {name=p79 lab=VSS}
-T {x4 in 1 um fingers like m30} 2160 70 0 0 0.2 0.2 {}
+T {x8 in 1 um fingers like m30: 5 ua within 7 mv of the first 100 na, so the idle band clears the offsets inside a 15 mv band} 2160 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 240 0 0 {name=M32 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -211,7 +211,7 @@ C {lab_pin.sym} 2080 480 0 0 {name=p89 lab=RUN}
 C {lab_pin.sym} 2120 510 0 1 {name=p90 lab=YS}
 C {lab_pin.sym} 2120 480 0 1 {name=p91 lab=VIN}
 T {holds m33 off in sleep and while pre-charging} 2160 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 600 0 0 {name=M35 W=0.42 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 600 0 0 {name=M35 W=0.42 L=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -219,9 +219,9 @@ C {lab_pin.sym} 2120 570 0 1 {name=p92 lab=VIN}
 C {lab_pin.sym} 2080 600 0 0 {name=p93 lab=DB}
 C {lab_pin.sym} 2120 630 0 1 {name=p94 lab=YS}
 C {lab_pin.sym} 2120 600 0 1 {name=p95 lab=VIN}
-T {bleed of about 30 na: turns m33 off within 100 ns once the excess ends} 2160 550 0 0 0.2 0.2 {}
+T {bleed of 10-30 na: turns m33 off once the excess ends; at l 20 ngspice found no operating point in sleep at ss -20 c} 2160 550 0 0 0.2 0.2 {}
 T {source clamp} 2800 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 0 0 0 {name=M39 W=0.42 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 0 0 0 {name=M39 W=0.42 L=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -229,7 +229,7 @@ C {lab_pin.sym} 2820 -30 0 1 {name=p96 lab=VIN}
 C {lab_pin.sym} 2780 0 0 0 {name=p97 lab=DB}
 C {lab_pin.sym} 2820 30 0 1 {name=p98 lab=CN}
 C {lab_pin.sym} 2820 0 0 1 {name=p99 lab=VIN}
-T {clamp bias, a tenth of the vref-side current} 2860 -50 0 0 0.2 0.2 {}
+T {clamp bias, about a quarter of the vref-side current} 2860 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 120 0 0 {name=M37 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -267,7 +267,7 @@ C {lab_pin.sym} 3480 0 0 0 {name=p113 lab=XK}
 C {lab_pin.sym} 3520 30 0 1 {name=p114 lab=XK}
 C {lab_pin.sym} 3520 0 0 1 {name=p115 lab=VIN}
 T {takes the deficit beyond the band; standard vt keeps m22 saturated at ff 85 c} 3560 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3500 120 0 0 {name=M41 W=4 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 3500 120 0 0 {name=M41 W=8 L=1 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -275,7 +275,7 @@ C {lab_pin.sym} 3520 90 0 1 {name=p116 lab=SL}
 C {lab_pin.sym} 3480 120 0 0 {name=p117 lab=XK}
 C {lab_pin.sym} 3520 150 0 1 {name=p118 lab=YK}
 C {lab_pin.sym} 3520 120 0 1 {name=p119 lab=VIN}
-T {x4 in 1 um fingers like m40} 3560 70 0 0 0.2 0.2 {}
+T {x8 in 1 um fingers like m40} 3560 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 240 0 0 {name=M42 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -303,7 +303,7 @@ C {lab_pin.sym} 3480 480 0 0 {name=p129 lab=RUNB}
 C {lab_pin.sym} 3520 510 0 1 {name=p130 lab=VSS}
 C {lab_pin.sym} 3520 480 0 1 {name=p131 lab=VSS}
 T {holds m43 off in sleep and while pre-charging} 3560 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 600 0 0 {name=M45 W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3500 600 0 0 {name=M45 W=0.42 L=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -311,9 +311,9 @@ C {lab_pin.sym} 3520 570 0 1 {name=p132 lab=YK}
 C {lab_pin.sym} 3480 600 0 0 {name=p133 lab=DI}
 C {lab_pin.sym} 3520 630 0 1 {name=p134 lab=VSS}
 C {lab_pin.sym} 3520 600 0 1 {name=p135 lab=VSS}
-T {bleed of about 30 na: turns m43 off within 100 ns once the deficit ends} 3560 550 0 0 0.2 0.2 {}
+T {bleed of up to 45 na at tt: turns m43 off once the deficit ends; only about 1 na at ss -20 c, where the narrow device's threshold rises} 3560 550 0 0 0.2 0.2 {}
 T {sink clamp} 4200 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 0 0 0 {name=M49 W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 4200 0 0 0 {name=M49 W=0.42 L=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -321,7 +321,7 @@ C {lab_pin.sym} 4220 -30 0 1 {name=p136 lab=PN}
 C {lab_pin.sym} 4180 0 0 0 {name=p137 lab=DI}
 C {lab_pin.sym} 4220 30 0 1 {name=p138 lab=VSS}
 C {lab_pin.sym} 4220 0 0 1 {name=p139 lab=VSS}
-T {clamp bias, a tenth of the fb-side current} 4260 -50 0 0 0.2 0.2 {}
+T {clamp bias, about a sixth of the fb-side current} 4260 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4200 120 0 0 {name=M47 W=1 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -331,7 +331,7 @@ C {lab_pin.sym} 4180 120 0 0 {name=p141 lab=PN}
 C {lab_pin.sym} 4220 150 0 1 {name=p142 lab=PN}
 C {lab_pin.sym} 4220 120 0 1 {name=p143 lab=VIN}
 T {level shift, matched to m46} 4260 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4200 240 0 0 {name=M48 W=40 L=1 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 4200 240 0 0 {name=M48 W=120 L=1 nf=24 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -339,7 +339,7 @@ C {lab_pin.sym} 4220 210 0 1 {name=p144 lab=VIN}
 C {lab_pin.sym} 4180 240 0 0 {name=p145 lab=PM}
 C {lab_pin.sym} 4220 270 0 1 {name=p146 lab=PM}
 C {lab_pin.sym} 4220 240 0 1 {name=p147 lab=VIN}
-T {x40 of m40: m40 sits just below conduction while clamped} 4260 190 0 0 0.2 0.2 {}
+T {x120 of m40: body effect lifts m46 above m47, and at x40 m40 passed 20 na inside the band at ff 85 c} 4260 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4200 360 0 0 {name=M46 W=1 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -33,15 +33,18 @@ def mim(name, top, bottom, side, reason):
     return ("m", name, side, side, top, bottom, reason)
 
 
-A_SOURCE = 1.2
-A_SINK = 1.25
-FIRST_GAIN = 4
+A_SOURCE = 1.18
+A_SINK = 1.19
+FIRST_GAIN = 8
 SOURCE_GAIN = 24
 SINK_GAIN = 26
 CLAMP_RATIO = 40
+SINK_CLAMP_RATIO = 120
 SINK_STOP = 1
 SOURCE_STOP = 1
 LEAD_SIDE = 9.2
+MIRROR_L = 8
+BLEED_L = 12
 
 
 groups = [
@@ -53,33 +56,33 @@ groups = [
         n("M5", "VG", "ENB_I", "VSS", 2, 0.5, 1, "empties 12 pf at vg in a few ns; l 0.5 for leakage at 1.98 v"),
     ]),
     ("booster input", [
-        nat("M10", "DA", "FB", "TAIL", 100, 0.9, 10, "w*l 90 um2: pair offset 3.7 mv at 3 sigma"),
-        nat("M11", "DB", "VREF", "TAIL", 100, 0.9, 10, "w*l 90 um2: pair offset 3.7 mv at 3 sigma"),
+        nat("M10", "DA", "FB", "TAIL", 100, 0.9, 10, "w*l 90 um2: pair offset 2.7 mv at 3 sigma"),
+        nat("M11", "DB", "VREF", "TAIL", 100, 0.9, 10, "w*l 90 um2: pair offset 2.7 mv at 3 sigma"),
         r("R1", "TAIL", "TB", 1100, "about 1 mohm: 0.6 ua tail from vref less the native vgs"),
         n("M12", "TB", "EN_I", "VSS", 1, 0.5, 1, "tail switch, zero current in sleep"),
-        lvt("M13", "DA", "DA", "VIN", 1, 2, 1, "l 2 for matching, small so da stays fast"),
-        lvt("M14", "DB", "DB", "VIN", 1, 2, 1, "l 2 for matching, small so db stays fast"),
-        lvt("M15", "DI", "DA", "VIN", 1, 2, 1, "fb-side current"),
-        n("M16", "DI", "DI", "VSS", 1, 2, 1, "fb-side current in nmos for both comparisons"),
+        lvt("M13", "DA", "DA", "VIN", 1, MIRROR_L, 1, "l 8 at w 1 runs at gm/id 6.3: 0.75 mv sigma at fb against 2.5 mv at l 2; l 12 gave 0.5 mv but slowed the wake release"),
+        lvt("M14", "DB", "DB", "VIN", 1, MIRROR_L, 1, "as m13"),
+        lvt("M15", "DI", "DA", "VIN", 1, MIRROR_L, 1, "fb-side current, as m13"),
+        n("M16", "DI", "DI", "VSS", 1, MIRROR_L, 1, "fb-side current in nmos for both comparisons; l 8 at gm/id 13: 0.5 mv sigma at fb"),
         c("C1", "FB", "VSS", "10f", "wire load, fb route"),
         mim("C3", "VOUT", "DI", LEAD_SIDE, "170 ff lead from vout past the slow da; none on db, which a fast vout rise would lift above vin"),
     ]),
     ("dead band", [
-        lvt("M20", "XS", "DB", "VIN", 1, 2, 1, "vref-side current"),
-        n("M21", "XS", "DI", "VSS", A_SOURCE, 2, 1, f"{A_SOURCE} x the fb-side current: source edge near -14 mv"),
-        lvt("M22", "XK", "DB", "VIN", A_SINK, 2, 1, f"{A_SINK} x the vref-side current: sink edge near +14 mv"),
-        n("M23", "XK", "DI", "VSS", 1, 2, 1, "fb-side current"),
+        lvt("M20", "XS", "DB", "VIN", 1, MIRROR_L, 1, "vref-side current"),
+        n("M21", "XS", "DI", "VSS", A_SOURCE, MIRROR_L, 1, f"{A_SOURCE} x the fb-side current: 100 na at -6.3 mv, 5 ua at -13.1 mv"),
+        lvt("M22", "XK", "DB", "VIN", A_SINK, MIRROR_L, 1, f"{A_SINK} x the vref-side current: 100 na at +7.6 mv, 5 ua at +13.1 mv"),
+        n("M23", "XK", "DI", "VSS", 1, MIRROR_L, 1, "fb-side current"),
     ]),
     ("source output", [
         n("M30", "XS", "XS", "VSS", 1, 1, 1, "takes the excess beyond the band; small so xs moves fast"),
-        n("M31", "YS", "XS", "SM", FIRST_GAIN, 1, FIRST_GAIN, f"x{FIRST_GAIN} in 1 um fingers like m30"),
+        n("M31", "YS", "XS", "SM", FIRST_GAIN, 1, FIRST_GAIN, f"x{FIRST_GAIN} in 1 um fingers like m30: 5 ua within 7 mv of the first 100 na, so the idle band clears the offsets inside a 15 mv band"),
         p("M32", "YS", "YS", "VIN", 1, 0.5, 1, "unit of the output mirror"),
         p("M33", "VG", "YS", "VIN", SOURCE_GAIN, 0.5, SOURCE_GAIN, f"x{SOURCE_GAIN} in 1 um fingers like m32: the pair tapers it"),
         p("M34", "YS", "RUN", "VIN", 0.5, 0.15, 1, "holds m33 off in sleep and while pre-charging"),
-        lvt("M35", "YS", "DB", "VIN", 0.42, 8, 1, "bleed of about 30 na: turns m33 off within 100 ns once the excess ends"),
+        lvt("M35", "YS", "DB", "VIN", 0.42, BLEED_L, 1, "bleed of 10-30 na: turns m33 off once the excess ends; at l 20 ngspice found no operating point in sleep at ss -20 c"),
     ]),
     ("source clamp", [
-        lvt("M39", "CN", "DB", "VIN", 0.42, 8, 1, "clamp bias, a tenth of the vref-side current"),
+        lvt("M39", "CN", "DB", "VIN", 0.42, BLEED_L, 1, "clamp bias, about a quarter of the vref-side current"),
         n("M37", "CN", "CN", "CM", 1, 1, 1, "level shift, matched to m36"),
         n("M38", "CM", "CM", "VSS", CLAMP_RATIO, 1, 8, f"x{CLAMP_RATIO} of m30: m30 sits just below conduction while clamped"),
         n("M36", "VIN", "CN", "XS", 1, 1, 1, "as m37, and strong enough to hold xs when fb is far above vref"),
@@ -90,12 +93,12 @@ groups = [
         n("M42", "YK", "YK", "VSS", 1, 0.5, 1, "unit of the output mirror"),
         n("M43", "VG", "YK", "VSS", SINK_GAIN, 0.5, SINK_GAIN, f"x{SINK_GAIN} in 1 um fingers like m42: the pair tapers it"),
         n("M44", "YK", "RUNB", "VSS", 0.5, 0.15, 1, "holds m43 off in sleep and while pre-charging"),
-        n("M45", "YK", "DI", "VSS", 0.42, 8, 1, "bleed of about 30 na: turns m43 off within 100 ns once the deficit ends"),
+        n("M45", "YK", "DI", "VSS", 0.42, BLEED_L, 1, "bleed of up to 45 na at tt: turns m43 off once the deficit ends; only about 1 na at ss -20 c, where the narrow device's threshold rises"),
     ]),
     ("sink clamp", [
-        n("M49", "PN", "DI", "VSS", 0.42, 8, 1, "clamp bias, a tenth of the fb-side current"),
+        n("M49", "PN", "DI", "VSS", 0.42, BLEED_L, 1, "clamp bias, about a sixth of the fb-side current"),
         p("M47", "PN", "PN", "PM", 1, 1, 1, "level shift, matched to m46"),
-        p("M48", "PM", "PM", "VIN", CLAMP_RATIO, 1, 8, f"x{CLAMP_RATIO} of m40: m40 sits just below conduction while clamped"),
+        p("M48", "PM", "PM", "VIN", SINK_CLAMP_RATIO, 1, SINK_CLAMP_RATIO // 5, f"x{SINK_CLAMP_RATIO} of m40: body effect lifts m46 above m47, and at x40 m40 passed 20 na inside the band at ff 85 c"),
         p("M46", "VSS", "PN", "XK", 1, 1, 1, "as m47, and strong enough to hold xk when fb is far below vref"),
     ]),
     ("load-scaled limits", [
