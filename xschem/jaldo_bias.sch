@@ -23,22 +23,22 @@ C {lab_pin.sym} 580 0 0 0 {name=p6 lab=NG}
 C {lab_pin.sym} 620 30 0 1 {name=p7 lab=NS}
 C {lab_pin.sym} 620 0 0 1 {name=p8 lab=VSS}
 T {k = 8 fingers of m1: about 74 mv across rs} 660 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1200 0 0 0 {name=R1 L=77.5 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1200 0 0 0 {name=R1 L=155 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=p9 lab=NS}
 C {lab_pin.sym} 1200 30 0 0 {name=p10 lab=S1}
 C {lab_pin.sym} 1180 0 0 0 {name=p11 lab=VSS}
-T {rs 148 k in four units: 0.5 ua a branch} 1260 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1600 0 0 0 {name=R2 L=77.5 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {rs 296 k in four units: 0.25 ua a branch, so the core stays small beside the ea tail} 1260 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1600 0 0 0 {name=R2 L=155 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 -30 0 0 {name=p12 lab=S1}
 C {lab_pin.sym} 1600 30 0 0 {name=p13 lab=S2}
 C {lab_pin.sym} 1580 0 0 0 {name=p14 lab=VSS}
 T {same unit as r1} 1660 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2000 0 0 0 {name=R3 L=77.5 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2000 0 0 0 {name=R3 L=155 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 -30 0 0 {name=p15 lab=S2}
 C {lab_pin.sym} 2000 30 0 0 {name=p16 lab=S3}
 C {lab_pin.sym} 1980 0 0 0 {name=p17 lab=VSS}
 T {same unit as r1} 2060 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2400 0 0 0 {name=R4 L=77.5 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2400 0 0 0 {name=R4 L=155 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 -30 0 0 {name=p18 lab=S3}
 C {lab_pin.sym} 2400 30 0 0 {name=p19 lab=VSS}
 C {lab_pin.sym} 2380 0 0 0 {name=p20 lab=VSS}
@@ -51,7 +51,7 @@ C {lab_pin.sym} 20 -330 0 1 {name=p21 lab=VIN}
 C {lab_pin.sym} -20 -300 0 0 {name=p22 lab=PG}
 C {lab_pin.sym} 20 -270 0 1 {name=p23 lab=NG}
 C {lab_pin.sym} 20 -300 0 1 {name=p24 lab=VIN}
-T {mirror unit at 0.5 ua, l 3 trades matching (6 % sigma) against start time} 60 -350 0 0 0.2 0.2 {}
+T {mirror unit at 0.25 ua, l 3 trades matching (6 % sigma) against start time} 60 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=M4 W=0.5 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -61,7 +61,7 @@ C {lab_pin.sym} 580 -300 0 0 {name=p26 lab=PG}
 C {lab_pin.sym} 620 -270 0 1 {name=p27 lab=PG}
 C {lab_pin.sym} 620 -300 0 1 {name=p28 lab=VIN}
 T {same unit as m3} 660 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=M5 W=6 L=3 nf=12 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=M5 W=11.5 L=3 nf=23 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 1220 -330 0 1 {name=p29 lab=VIN}
 C {lab_pin.sym} 1180 -300 0 0 {name=p30 lab=PG}
 C {lab_pin.sym} 1220 -270 0 1 {name=p31 lab=IB_EA}
 C {lab_pin.sym} 1220 -300 0 1 {name=p32 lab=VIN}
-T {12 units of m3: 6 ua to the ea} 1260 -350 0 0 0.2 0.2 {}
+T {23 units of m3: 5.75 ua to the ea, 7.3 ua at ff 85 c} 1260 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=M6 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

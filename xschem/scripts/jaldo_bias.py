@@ -11,13 +11,14 @@ s.mos('n', 300, 0, 'M2', 'nfet_01v8', 16, 1, 8, 'PG', 'NG', 'NS', 'VSS',
       'k = 8 fingers of m1: about 74 mv across rs')
 rs = ['NS', 'S1', 'S2', 'S3', 'VSS']
 for k in range(4):
-    s.res(600 + 200 * k, 0, f'R{k + 1}', 'res_high_po_0p69', 77.5, rs[k], rs[k + 1], 'VSS',
-          'rs 148 k in four units: 0.5 ua a branch' if k == 0 else 'same unit as r1')
+    s.res(600 + 200 * k, 0, f'R{k + 1}', 'res_high_po_0p69', 155, rs[k], rs[k + 1], 'VSS',
+          'rs 296 k in four units: 0.25 ua a branch, so the core stays small beside the ea tail' if k == 0
+          else 'same unit as r1')
 s.mos('p', 0, -300, 'M3', 'pfet_01v8', 0.5, 3, 1, 'NG', 'PG', 'VIN', 'VIN',
-      'mirror unit at 0.5 ua, l 3 trades matching (6 % sigma) against start time')
+      'mirror unit at 0.25 ua, l 3 trades matching (6 % sigma) against start time')
 s.mos('p', 300, -300, 'M4', 'pfet_01v8', 0.5, 3, 1, 'PG', 'PG', 'VIN', 'VIN', 'same unit as m3')
-s.mos('p', 600, -300, 'M5', 'pfet_01v8', 6, 3, 12, 'IB_EA', 'PG', 'VIN', 'VIN',
-      '12 units of m3: 6 ua to the ea')
+s.mos('p', 600, -300, 'M5', 'pfet_01v8', 11.5, 3, 23, 'IB_EA', 'PG', 'VIN', 'VIN',
+      '23 units of m3: 5.75 ua to the ea, 7.3 ua at ff 85 c')
 s.mos('p', 0, -600, 'M6', 'pfet_01v8', 0.42, 0.15, 1, 'PG', 'EN_I', 'VIN', 'VIN',
       'sleep: holds pg at vin, minimum size')
 s.mos('n', 300, -600, 'M7', 'nfet_01v8', 0.42, 0.15, 1, 'NG', 'ENB_I', 'VSS', 'VSS',
