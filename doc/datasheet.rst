@@ -40,7 +40,7 @@ Operation
 
 In regulation the amplifier compares FB, half of VOUT from a res_high_po divider, with VREF and drives VG. The
 dominant pole is at VG, and the second is at VOUT at gm of the pass array over 100 pF. The divider cell also
-carries a 25 uA minimum load, so the follower never runs below 75 uA.
+carries a 30 uA minimum load, so the follower never runs below 80 uA.
 
 When EN falls, the bias, amplifier, booster, divider and minimum load are cut and VG is clamped to VSS. The native
 array still conducts at VGS 0, so an unloaded VOUT is held by that current against the output's leakage and moves
@@ -51,11 +51,11 @@ a comparator against VREF, while the bias starts. The pre-charge ends when VG re
 settles the rest.
 
 A booster in the wake block helps the amplifier when FB leaves a dead band around VREF. A small native pair
-compares FB with VREF, and mirror ratios set the band's edges near +-14 mV at FB. Beyond an edge the booster
-sources or sinks current at VG in proportion to the error, about 0.5 uA/mV up to 14-25 uA at 100 mV. A replica of
-one pass finger (gate VG, source VOUT) limits both outputs to about the replica's current, so at light load the
-booster can neither pull VG below its light-load level nor lift it far above. Inside the band the booster is idle,
-so the amplifier alone sets VOUT and the phase margin.
+compares FB with VREF, and mirror ratios set the band's edges, where the booster first conducts 100 nA, near
++-8 mV at FB. Beyond an edge the booster sources or sinks current at VG that grows with the error, to 5.5-14.5 uA
+at 100 mV. A replica of one pass finger (gate VG, source VOUT) limits both outputs to about the replica's current,
+so at light load the booster can neither pull VG far below its light-load level nor lift it far above. Inside the
+band the booster is idle, so the amplifier alone sets VOUT and the phase margin.
 
 Characteristics
 ---------------
@@ -88,7 +88,7 @@ Blocks
    * - jaldo_pass
      - 200 fingers of nfet_03v3_nvt, W 4000 um, L 0.6 um
    * - jaldo_div
-     - two interleaved res_high_po strings with dummies, cut-off switch, feed-forward MIM, 25 uA minimum load
+     - two interleaved res_high_po strings with dummies, cut-off switch, feed-forward MIM, 30 uA minimum load
    * - jaldo_wake
      - EN buffer, VG clamp, VG pre-charge with its one-shot, VG booster with its dead band and its replica of a
        pass finger (this cell also takes VOUT)

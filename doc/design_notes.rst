@@ -48,7 +48,8 @@ Three attempts were run at tt on the same circuit:
 
 The third is the design. It costs 25 uA of ground current (41 uA at tt against 60 uA), it is cut in sleep, and it
 raises the follower's current at 50 uA load, which also lifts the output pole and the phase margin at light load
-(66.2 degrees at tt, from 60.9 degrees).
+(66.2 degrees at tt, from 60.9 degrees). After the bias was reduced (below), the load was raised to 30 uA
+(33 kOhm), which gives 25.3 mV at tt, 23.2 mV at ss and 27.7 mV at ff, with 45.5 uA of ground current at tt.
 
 Metastable pre-charge latch in the DC sweep
 -------------------------------------------
@@ -117,10 +118,9 @@ to x120. Bleed and clamp bias devices follow the mirrors at L = 12 um. With L = 
 bench without an operating point in sleep at ss -20 C, and mirrors of L = 12 um slowed the wake at tt to 1.62 us,
 so both were rejected. A first gain of x6 gave a faster wake at ff (1.36 us) but pushed the band to +16.7 mV at ss.
 
-boost_idle now holds in all 30 samples at every corner. The cost is a slower wake at ff 85 C, 1.65 us against
-0.93 us before, still within 2 us. The idle edges (-6.3 to -6.6 mV and +6.2 to +8.1 mV at FB) are still narrower
-than the booster's and the amplifier's 3-sigma offsets and the systematic error added together, about 13 mV, so
-this stays open in the pending list.
+boost_idle now holds in all 30 samples at every corner. The cost at first was a slower wake at ff 85 C, 1.65 us
+against 0.93 us before. The idle edges are still narrower than the booster's and the amplifier's 3-sigma offsets
+and the systematic error added together, about 13 mV, so this stays open in the pending list.
 
 Observations without a row
 --------------------------
@@ -128,3 +128,43 @@ Observations without a row
 The cycle's wake at 50 uA peaks at 1.145 V at ff 85 C, and the 100 ns step from 5 mA to 50 uA peaks at 1.164 V
 (tt) and 1.180 V (ff). The wake ceiling of 1.1 V is a row at 1 mA only, and the cycle's windows leave 2 us after
 each fast edge out, so no row sees these peaks.
+
+Bias current at the fast corner
+-------------------------------
+
+The reference block drew 8.84 uA at ff 85 C and 1.98 V against its 8 uA budget, since the beta multiplier works
+in weak inversion, so its current is n UT ln K over a res_high_po resistor at its low corner. The core now runs at
+0.25 uA a branch (Rs doubled to 296 kOhm) and the output mirror gives 23 units, 5.75 uA to the amplifier at tt.
+The block draws 6.1, 5.1 and 7.6 uA at tt, ss and ff. The start takes 0.51 us at tt instead of 0.23 us, within the
+bias_start row of 1 us but above the plan's 0.3 us.
+
+The wake became faster and rang less at the same time: 0.27, 0.68 and 1.11 us at tt, ss and ff, from 1.13, 1.21
+and 1.65 us, and the ringing of the fast corner after the pre-charge overshoot is gone. The amplifier's tail now
+rises over about 0.5 us, so it pushes on VG less while the pre-charge and the booster act. This was seen in the
+wake bench and was not analysed further.
+
+Crossings of temperature and supply
+-----------------------------------
+
+The cycle, wake, step and block benches were run at every process corner with the temperature at -20 C and 85 C
+and VIN at 1.62 V and 1.98 V (``signoff sim ... --at temp=-20,85 --at vdd=1.62,1.98``). At -20 C and 1.98 V the
+cycle error was 47-52 mV at every process, 2 us after the step from 0.5 mA to 5 mA. The booster's sink stayed on
+for 2 us after the error had reversed, because its bleed was a 0.42 um wide NMOS whose threshold rises when cold,
+so it passed about 1 nA and the output mirror's gate discharged only through its diode. VOUT then swung by 50 mV
+while the two outputs took turns.
+
+1. Bleeds of W 1 um and L 20 um, matched in width to the mirrors, fixed the cold cases (20-23 mV), but at ff 85 C
+   and 1.98 V the booster then cycled source against sink at 1.4 MHz for 4 us after the step (48.4 mV).
+2. With those bleeds the output mirrors were halved (x12 source, x13 sink). The cycle error is then 20-32 mV over
+   all twelve crossings, the wake takes 0.68-0.99 us everywhere, and the ff corner's wake takes 0.72 us.
+
+The cost of the halved outputs is a smaller peak current, 5.5-14.5 uA at 100 mV beyond the band, and an output
+that reaches 5 uA only 21-56 mV from the centre. The band rows now take the dead band as the error at which the
+booster first conducts 100 nA, which is the edge that matters for the idle booster. That edge lies at -8.1 to
+-8.4 mV and +7.5 to +8.8 mV, inside the planned window of 10-15 mV, and stays on the pending list.
+
+Three crossings still miss. At 85 C and 1.62 V the cycle error at the end of the light-load ramp is 30.3 mV (tt)
+and 31.8 mV (ss), and 31.3 mV at ss, 85 C and 1.98 V, because the follower's subthreshold slope grows with
+temperature. A minimum load of 40 uA instead of 30 uA gave 28.7 mV (tt) and 30.3 mV (ss) at 85 C and 1.62 V, with
+54.3 uA of ground current at tt against 60 uA, so it was not kept. At the same crossing the undershoot is 120.6 mV
+(tt) and 121.1 mV (ss) against 120 mV. These cases stay on the pending list.

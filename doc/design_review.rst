@@ -47,7 +47,8 @@ Each finding below was fixed in the plan or the design. The last column names th
      - high
      - Pre-charge to a level near 1.15 V, the booster finishes the wake, and f_u is held between 0.7 MHz at ss
        and 1.1 MHz at ff.
-     - ``wake`` at every corner; ``loop`` prints f_u at 1 mA at every corner.
+     - ``wake`` at every corner; ``ea`` prints f_u at 1 mA with a 6 uA tail at every corner, and ``loop`` prints
+       f_u and the phase margin of the whole circuit at 50 uA and 5 mA.
    * - F6
      - In the whole-circuit cycle a 0.5 to 5 mA step dips about 100 mV and a 5 mA to 50 uA step overshoots
        about 170 mV, so a 30 mV error taken everywhere fails by construction.
@@ -88,16 +89,16 @@ Each finding below was fixed in the plan or the design. The last column names th
        systematic error, the amplifier's balance point can sit outside the band. The booster then overrides the
        amplifier and joins a loop compensated without it, which a DC sweep does not see.
      - high
-     - The booster's mirrors use L = 8 um, so its band centre has a sigma of about 2 mV, and its band edges are
-       set near +-13.5 mV at FB (5 uA). The dc mismatch run fails any sample in which the booster drives more
-       than 100 nA into or out of VG anywhere over line and load. The booster starts to conduct about 6.5 mV from
-       the centre, which is still narrower than the offsets and systematic error added together.
-     - ``boost_idle`` (dc, 30 mismatch samples at every corner); ``boost`` prints both the 5 uA and the 100 nA
-       edges. The remaining width is on the pending list.
+     - The booster's mirrors use L = 8 um, so its band centre has a sigma of about 2 mV, and it first conducts
+       100 nA at about -8.2 and +8.1 mV at FB. The dc mismatch run fails any sample in which the booster drives
+       more than 100 nA into or out of VG anywhere over line and load. The band is still narrower than the
+       offsets and systematic error added together.
+     - ``boost_idle`` (dc, 30 mismatch samples at every corner); ``boost`` prints the 100 nA and 5 uA edges.
+       The remaining width is on the pending list.
    * - R1
-     - A minimum load of 25 uA is added in the divider cell, cut in sleep by its own switch. At 50 uA the follower
-       then carries 75 uA, so its output pole and the end of a falling ramp are less severe. The case worked
-       through was ground current at tt (41 uA against 60 uA) and sleep current with the switch's leakage at ff
+     - A minimum load of 30 uA is added in the divider cell, cut in sleep by its own switch. At 50 uA the follower
+       then carries 80 uA, so its output pole and the end of a falling ramp are less severe. The case worked
+       through was ground current at tt (45.5 uA against 60 uA) and sleep current with the switch's leakage at ff
        85 C and 1.98 V.
      - medium
      - Kept, since it fixes the cycle's ramp-end error of 30.06 mV at tt.

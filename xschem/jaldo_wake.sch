@@ -193,7 +193,7 @@ C {lab_pin.sym} 2080 240 0 0 {name=p81 lab=YS}
 C {lab_pin.sym} 2120 270 0 1 {name=p82 lab=YS}
 C {lab_pin.sym} 2120 240 0 1 {name=p83 lab=VIN}
 T {unit of the output mirror} 2160 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 360 0 0 {name=M33 W=24 L=0.5 nf=24 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2100 360 0 0 {name=M33 W=12 L=0.5 nf=12 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -201,7 +201,7 @@ C {lab_pin.sym} 2120 330 0 1 {name=p84 lab=VIN}
 C {lab_pin.sym} 2080 360 0 0 {name=p85 lab=YS}
 C {lab_pin.sym} 2120 390 0 1 {name=p86 lab=VG}
 C {lab_pin.sym} 2120 360 0 1 {name=p87 lab=VIN}
-T {x24 in 1 um fingers like m32: the pair tapers it} 2160 310 0 0 0.2 0.2 {}
+T {x12 in 1 um fingers like m32: at x24 the booster cycled source against sink at 1.4 mhz after a step at ff 85 c} 2160 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 480 0 0 {name=M34 W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -211,7 +211,7 @@ C {lab_pin.sym} 2080 480 0 0 {name=p89 lab=RUN}
 C {lab_pin.sym} 2120 510 0 1 {name=p90 lab=YS}
 C {lab_pin.sym} 2120 480 0 1 {name=p91 lab=VIN}
 T {holds m33 off in sleep and while pre-charging} 2160 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 600 0 0 {name=M35 W=0.42 L=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 600 0 0 {name=M35 W=1 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -219,7 +219,7 @@ C {lab_pin.sym} 2120 570 0 1 {name=p92 lab=VIN}
 C {lab_pin.sym} 2080 600 0 0 {name=p93 lab=DB}
 C {lab_pin.sym} 2120 630 0 1 {name=p94 lab=YS}
 C {lab_pin.sym} 2120 600 0 1 {name=p95 lab=VIN}
-T {bleed of 10-30 na: turns m33 off once the excess ends; at l 20 ngspice found no operating point in sleep at ss -20 c} 2160 550 0 0 0.2 0.2 {}
+T {bleed of 0.4 of the vref-side current: turns m33 off once the excess ends; w 1 like the mirror, since a 0.42 um device all but stops when cold} 2160 550 0 0 0.2 0.2 {}
 T {source clamp} 2800 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 0 0 0 {name=M39 W=0.42 L=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -285,7 +285,7 @@ C {lab_pin.sym} 3480 240 0 0 {name=p121 lab=YK}
 C {lab_pin.sym} 3520 270 0 1 {name=p122 lab=VSS}
 C {lab_pin.sym} 3520 240 0 1 {name=p123 lab=VSS}
 T {unit of the output mirror} 3560 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 360 0 0 {name=M43 W=26 L=0.5 nf=26 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3500 360 0 0 {name=M43 W=13 L=0.5 nf=13 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -293,7 +293,7 @@ C {lab_pin.sym} 3520 330 0 1 {name=p124 lab=VG}
 C {lab_pin.sym} 3480 360 0 0 {name=p125 lab=YK}
 C {lab_pin.sym} 3520 390 0 1 {name=p126 lab=VSS}
 C {lab_pin.sym} 3520 360 0 1 {name=p127 lab=VSS}
-T {x26 in 1 um fingers like m42: the pair tapers it} 3560 310 0 0 0.2 0.2 {}
+T {x13 in 1 um fingers like m42, half of the first cut for the same reason as m33} 3560 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 480 0 0 {name=M44 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -303,7 +303,7 @@ C {lab_pin.sym} 3480 480 0 0 {name=p129 lab=RUNB}
 C {lab_pin.sym} 3520 510 0 1 {name=p130 lab=VSS}
 C {lab_pin.sym} 3520 480 0 1 {name=p131 lab=VSS}
 T {holds m43 off in sleep and while pre-charging} 3560 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 600 0 0 {name=M45 W=0.42 L=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3500 600 0 0 {name=M45 W=1 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -311,7 +311,7 @@ C {lab_pin.sym} 3520 570 0 1 {name=p132 lab=YK}
 C {lab_pin.sym} 3480 600 0 0 {name=p133 lab=DI}
 C {lab_pin.sym} 3520 630 0 1 {name=p134 lab=VSS}
 C {lab_pin.sym} 3520 600 0 1 {name=p135 lab=VSS}
-T {bleed of up to 45 na at tt: turns m43 off once the deficit ends; only about 1 na at ss -20 c, where the narrow device's threshold rises} 3560 550 0 0 0.2 0.2 {}
+T {bleed of 0.4 of the fb-side current: turns m43 off once the deficit ends; at w 0.42 it fell to 1 na when cold and the sink held on for 2 us} 3560 550 0 0 0.2 0.2 {}
 T {sink clamp} 4200 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4200 0 0 0 {name=M49 W=0.42 L=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

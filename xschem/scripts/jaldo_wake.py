@@ -36,8 +36,8 @@ def mim(name, top, bottom, side, reason):
 A_SOURCE = 1.18
 A_SINK = 1.19
 FIRST_GAIN = 8
-SOURCE_GAIN = 24
-SINK_GAIN = 26
+SOURCE_GAIN = 12
+SINK_GAIN = 13
 CLAMP_RATIO = 40
 SINK_CLAMP_RATIO = 120
 SINK_STOP = 1
@@ -77,9 +77,9 @@ groups = [
         n("M30", "XS", "XS", "VSS", 1, 1, 1, "takes the excess beyond the band; small so xs moves fast"),
         n("M31", "YS", "XS", "SM", FIRST_GAIN, 1, FIRST_GAIN, f"x{FIRST_GAIN} in 1 um fingers like m30: 5 ua within 7 mv of the first 100 na, so the idle band clears the offsets inside a 15 mv band"),
         p("M32", "YS", "YS", "VIN", 1, 0.5, 1, "unit of the output mirror"),
-        p("M33", "VG", "YS", "VIN", SOURCE_GAIN, 0.5, SOURCE_GAIN, f"x{SOURCE_GAIN} in 1 um fingers like m32: the pair tapers it"),
+        p("M33", "VG", "YS", "VIN", SOURCE_GAIN, 0.5, SOURCE_GAIN, f"x{SOURCE_GAIN} in 1 um fingers like m32: at x24 the booster cycled source against sink at 1.4 mhz after a step at ff 85 c"),
         p("M34", "YS", "RUN", "VIN", 0.5, 0.15, 1, "holds m33 off in sleep and while pre-charging"),
-        lvt("M35", "YS", "DB", "VIN", 0.42, BLEED_L, 1, "bleed of 10-30 na: turns m33 off once the excess ends; at l 20 ngspice found no operating point in sleep at ss -20 c"),
+        lvt("M35", "YS", "DB", "VIN", 1, 20, 1, "bleed of 0.4 of the vref-side current: turns m33 off once the excess ends; w 1 like the mirror, since a 0.42 um device all but stops when cold"),
     ]),
     ("source clamp", [
         lvt("M39", "CN", "DB", "VIN", 0.42, BLEED_L, 1, "clamp bias, about a quarter of the vref-side current"),
@@ -91,9 +91,9 @@ groups = [
         p("M40", "XK", "XK", "VIN", 1, 1, 1, "takes the deficit beyond the band; standard vt keeps m22 saturated at ff 85 c"),
         p("M41", "YK", "XK", "SL", FIRST_GAIN, 1, FIRST_GAIN, f"x{FIRST_GAIN} in 1 um fingers like m40"),
         n("M42", "YK", "YK", "VSS", 1, 0.5, 1, "unit of the output mirror"),
-        n("M43", "VG", "YK", "VSS", SINK_GAIN, 0.5, SINK_GAIN, f"x{SINK_GAIN} in 1 um fingers like m42: the pair tapers it"),
+        n("M43", "VG", "YK", "VSS", SINK_GAIN, 0.5, SINK_GAIN, f"x{SINK_GAIN} in 1 um fingers like m42, half of the first cut for the same reason as m33"),
         n("M44", "YK", "RUNB", "VSS", 0.5, 0.15, 1, "holds m43 off in sleep and while pre-charging"),
-        n("M45", "YK", "DI", "VSS", 0.42, BLEED_L, 1, "bleed of up to 45 na at tt: turns m43 off once the deficit ends; only about 1 na at ss -20 c, where the narrow device's threshold rises"),
+        n("M45", "YK", "DI", "VSS", 1, 20, 1, "bleed of 0.4 of the fb-side current: turns m43 off once the deficit ends; at w 0.42 it fell to 1 na when cold and the sink held on for 2 us"),
     ]),
     ("sink clamp", [
         n("M49", "PN", "DI", "VSS", 0.42, BLEED_L, 1, "clamp bias, about a sixth of the fb-side current"),
