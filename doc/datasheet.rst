@@ -52,7 +52,7 @@ settles the rest.
 
 A booster in the wake block helps the amplifier when FB leaves a dead band around VREF. A small native pair
 compares FB with VREF, and mirror ratios set the band's edges, where the booster first conducts 100 nA, near
-+-8 mV at FB. Beyond an edge the booster sources or sinks current at VG that grows with the error, to 5.5-14.5 uA
++-7.5 mV at FB. Beyond an edge the booster sources or sinks current at VG that grows with the error, to 5.5-13 uA
 at 100 mV. A replica of one pass finger (gate VG, source VOUT) limits both outputs to about the replica's current,
 so at light load the booster can neither pull VG far below its light-load level nor lift it far above. Inside the
 band the booster is idle, so the amplifier alone sets VOUT and the phase margin.
@@ -93,84 +93,84 @@ corner. The rows that are missed are listed with their reasons in the pending li
      - <= 10 mV
      - 0.5541
      - 0.6396
-     - 0.5029
+     - 0.5031
      - met
    * - ground_current
      - ground current, VIN current less load current, 50 uA load
      - <= 60 uA
-     - 45.47
+     - 45.08
      -
      -
      - met
    * - sleep_current
      - VIN current in sleep, no load, 85 C, from a transient
      - <= 2 uA
-     - 0.0632
-     - 0.0126
-     - 0.4388
+     - 0.04539
+     - 0.01016
+     - 0.3096
      - met
    * - undershoot
      - VOUT undershoot, load step 0.5 to 5 mA, 100 ns edge
      - <= 120 mV
-     - 103.9
-     - 98.61
-     - 112.3
+     - 103.8
+     - 98.54
+     - 112.1
      - met
    * - undershoot_stretch
      - VOUT undershoot, load step 0.5 to 5 mA, 100 ns edge (stretch)
      - <= 90 mV
-     - 103.9
-     - 98.61
-     - 112.3
+     - 103.8
+     - 98.54
+     - 112.1
      - stretch, missed
    * - wake_time
      - EN rising to VOUT within 1% of its final value for good, 1 mA load
      - <= 2 us
-     - 0.2667
-     - 0.6801
-     - 0.7228
+     - 0.2781
+     - 0.6889
+     - 0.7946
      - met
    * - wake_overshoot
      - highest VOUT during wake-up, 1 mA load
      - <= 1.1 V
-     - 1.016
-     - 0.9991
-     - 1.064
+     - 1.018
+     - 0.9994
+     - 1.068
      - met
    * - psrr_10k
      - ripple rejection VIN to VOUT at 10 kHz, 5 mA load
      - >= 40 dB
      - 47.94
-     - 45.47
+     - 45.46
      - 49.21
      - met
    * - psrr_1m
      - ripple rejection VIN to VOUT at 1 MHz, 5 mA load (stretch)
      - >= 20 dB
-     - 13.33
+     - 13.34
      - 13.32
-     - 13.15
+     - 13.17
      - stretch, missed
    * - function_typ
      - whole circuit, sleep-wake-load-sleep-wake cycle: worst \|VOUT - 1.000 V\| where it regulates, typical corner
      - <= 30 mV
-     - 25.27
+     - 25.25
      -
      -
      - met
    * - function_all
      - whole circuit, sleep-wake-load-sleep-wake cycle: worst \|VOUT - 1.000 V\| where it regulates, every corner
      - <= 30 mV
-     - 25.27
-     - 23.19
-     - 27.71
+     - 25.25
+     - 23.18
+     - 27.68
      - met
    * - phase_margin
      - phase margin of the regulation loop, at 50 uA and at 5 mA
      - >= 45 deg
-     - 67.16
-     - 71.78
-     - 63.12
+     - 67.37
+     - 71.96
+     - 63.34
      - met
    * - bias_start
      - reference current within 10% of its final value, from EN rising and from a VIN ramp with EN high
@@ -294,37 +294,37 @@ corner. The rows that are missed are listed with their reasons in the pending li
    * - boost_idle
      - largest booster current into or out of VG over line and load, in every mismatch sample
      - <= 100 nA
-     - 0.005385
-     - 2.564e-05
-     - 0.3037
+     - 0.006775
+     - 3.097e-05
+     - 0.3756
      - met
    * - boost_band_low
      - booster's lower dead-band edge at FB, where it first sources 100 nA
      - -15 to -10 mV
-     - -8.073
-     - -8.129
-     - -8.409
+     - -7.751
+     - -7.691
+     - -8.111
      - missed
    * - boost_band_high
      - booster's upper dead-band edge at FB, where it first sinks 100 nA
      - 10 to 15 mV
-     - 8.171
-     - 8.771
-     - 7.469
+     - 7.313
+     - 7.748
+     - 6.598
      - missed
    * - wake_idle_current
      - wake block's VIN current in regulation, booster idle
      - <= 2 uA
-     - 1.714
-     - 1.268
-     - 2.704
-     - missed
+     - 1.32
+     - 0.9594
+     - 1.85
+     - met
    * - clamp_release
      - EN rising to the VG clamp's release
      - <= 20 ns
-     - 0.929
-     - 1.07
-     - 0.8423
+     - 0.937
+     - 1.087
+     - 0.84
      - met
 
 Plots

@@ -168,3 +168,13 @@ and 31.8 mV (ss), and 31.3 mV at ss, 85 C and 1.98 V, because the follower's sub
 temperature. A minimum load of 40 uA instead of 30 uA gave 28.7 mV (tt) and 30.3 mV (ss) at 85 C and 1.62 V, with
 54.3 uA of ground current at tt against 60 uA, so it was not kept. At the same crossing the undershoot is 120.6 mV
 (tt) and 121.1 mV (ss) against 120 mV. These cases stay on the pending list.
+
+Wake block current at the fast corner
+-------------------------------------
+
+The wake block drew 2.70 uA in regulation at ff 85 C and 1.98 V against its 2 uA budget. A breakdown of its
+supply current in the boost bench gave 1.75 uA in the booster's five mirror branches, 0.28 uA in the replica,
+0.28 uA in the clamps and about 0.33 uA of off-state leakage in four PMOS devices of L = 0.15 um (the EN buffer,
+the comparator's load header and two inverters). Those four devices now use L = 0.35 um, and the booster's tail
+resistor went from about 1.0 to 1.4 MOhm (0.45 uA at tt). The block draws 1.32, 0.96 and 1.85 uA at tt, ss and ff, the
+dead band moved in by about 0.5 mV, and the crossings gave the same results as before.

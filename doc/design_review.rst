@@ -90,7 +90,7 @@ Each finding below was fixed in the plan or the design. The last column names th
        amplifier and joins a loop compensated without it, which a DC sweep does not see.
      - high
      - The booster's mirrors use L = 8 um, so its band centre has a sigma of about 2 mV, and it first conducts
-       100 nA at about -8.2 and +8.1 mV at FB. The dc mismatch run fails any sample in which the booster drives
+       100 nA at about -7.8 and +7.2 mV at FB. The dc mismatch run fails any sample in which the booster drives
        more than 100 nA into or out of VG anywhere over line and load. The band is still narrower than the
        offsets and systematic error added together.
      - ``boost_idle`` (dc, 30 mismatch samples at every corner); ``boost`` prints the 100 nA and 5 uA edges.

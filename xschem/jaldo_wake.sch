@@ -15,7 +15,7 @@ C {lab_pin.sym} -20 0 0 0 {name=p2 lab=EN}
 C {lab_pin.sym} 20 30 0 1 {name=p3 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=p4 lab=VSS}
 T {drives 0.3 pf of power-down gates in about 1 ns} 60 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 120 0 0 {name=M2 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 120 0 0 {name=M2 W=4 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -23,7 +23,7 @@ C {lab_pin.sym} 20 90 0 1 {name=p5 lab=VIN}
 C {lab_pin.sym} -20 120 0 0 {name=p6 lab=EN}
 C {lab_pin.sym} 20 150 0 1 {name=p7 lab=ENB_I}
 C {lab_pin.sym} 20 120 0 1 {name=p8 lab=VIN}
-T {twice the nmos for a centred threshold} 60 70 0 0 0.2 0.2 {}
+T {twice the nmos for a centred threshold; l 0.35 because at l 0.15 it leaked 150 na at ff 85 c} 60 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=M3 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -70,11 +70,11 @@ C {lab_pin.sym} 680 120 0 0 {name=p26 lab=VREF}
 C {lab_pin.sym} 720 150 0 1 {name=p27 lab=TAIL}
 C {lab_pin.sym} 720 120 0 1 {name=p28 lab=VSS}
 T {w*l 90 um2: pair offset 2.7 mv at 3 sigma} 760 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 700 240 0 0 {name=R1 L=1100 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 700 240 0 0 {name=R1 L=1500 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 700 210 0 0 {name=p29 lab=TAIL}
 C {lab_pin.sym} 700 270 0 0 {name=p30 lab=TB}
 C {lab_pin.sym} 680 240 0 0 {name=p31 lab=VSS}
-T {about 1 mohm: 0.6 ua tail from vref less the native vgs} 760 190 0 0 0.2 0.2 {}
+T {about 1.4 mohm: 0.45 ua tail from vref less the native vgs, five mirror branches hang on it} 760 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 360 0 0 {name=M12 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -465,7 +465,7 @@ C {lab_pin.sym} 5580 720 0 0 {name=p202 lab=PE}
 C {lab_pin.sym} 5620 750 0 1 {name=p203 lab=VSS}
 C {lab_pin.sym} 5620 720 0 1 {name=p204 lab=VSS}
 T {tail switch} 5660 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5600 840 0 0 {name=M59 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 5600 840 0 0 {name=M59 W=4 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -473,7 +473,7 @@ C {lab_pin.sym} 5620 810 0 1 {name=p205 lab=VIN}
 C {lab_pin.sym} 5580 840 0 0 {name=p206 lab=PEB}
 C {lab_pin.sym} 5620 870 0 1 {name=p207 lab=PH}
 C {lab_pin.sym} 5620 840 0 1 {name=p208 lab=VIN}
-T {load header: the natives conduct at vgs 0, so the loads are cut when idle} 5660 790 0 0 0.2 0.2 {}
+T {load header: the natives conduct at vgs 0, so the loads are cut when idle; l 0.35 for its off leakage} 5660 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5600 960 0 0 {name=M54 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -542,7 +542,7 @@ C {lab_pin.sym} 6280 240 0 0 {name=p236 lab=DONEB}
 C {lab_pin.sym} 6320 270 0 1 {name=p237 lab=VSS}
 C {lab_pin.sym} 6320 240 0 1 {name=p238 lab=VSS}
 T {} 6360 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 6300 360 0 0 {name=M63 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 6300 360 0 0 {name=M63 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -550,7 +550,7 @@ C {lab_pin.sym} 6320 330 0 1 {name=p239 lab=VIN}
 C {lab_pin.sym} 6280 360 0 0 {name=p240 lab=DONEB}
 C {lab_pin.sym} 6320 390 0 1 {name=p241 lab=DONE}
 C {lab_pin.sym} 6320 360 0 1 {name=p242 lab=VIN}
-T {} 6360 310 0 0 0.2 0.2 {}
+T {off in regulation, l 0.35 for leakage} 6360 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6300 480 0 0 {name=M64 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -708,7 +708,7 @@ C {lab_pin.sym} 6280 2520 0 0 {name=p310 lab=RUN}
 C {lab_pin.sym} 6320 2550 0 1 {name=p311 lab=VSS}
 C {lab_pin.sym} 6320 2520 0 1 {name=p312 lab=VSS}
 T {} 6360 2470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 6300 2640 0 0 {name=M83 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 6300 2640 0 0 {name=M83 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -716,7 +716,7 @@ C {lab_pin.sym} 6320 2610 0 1 {name=p313 lab=VIN}
 C {lab_pin.sym} 6280 2640 0 0 {name=p314 lab=RUN}
 C {lab_pin.sym} 6320 2670 0 1 {name=p315 lab=RUNB}
 C {lab_pin.sym} 6320 2640 0 1 {name=p316 lab=VIN}
-T {} 6360 2590 0 0 0.2 0.2 {}
+T {off in regulation, l 0.35 for leakage} 6360 2590 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -100 0 0 {name=p317 lab=VIN}
 C {iopin.sym} -200 -80 0 0 {name=p318 lab=VSS}
 C {ipin.sym} -200 -60 0 0 {name=p319 lab=EN}

@@ -50,7 +50,7 @@ BLEED_L = 12
 groups = [
     ("en buffer and clamp", [
         n("M1", "ENB_I", "EN", "VSS", 2, 0.15, 1, "drives 0.3 pf of power-down gates in about 1 ns"),
-        p("M2", "ENB_I", "EN", "VIN", 4, 0.15, 1, "twice the nmos for a centred threshold"),
+        p("M2", "ENB_I", "EN", "VIN", 4, 0.35, 1, "twice the nmos for a centred threshold; l 0.35 because at l 0.15 it leaked 150 na at ff 85 c"),
         n("M3", "EN_I", "ENB_I", "VSS", 2, 0.15, 1, "same drive on en_i"),
         p("M4", "EN_I", "ENB_I", "VIN", 4, 0.15, 1, "same drive on en_i"),
         n("M5", "VG", "ENB_I", "VSS", 2, 0.5, 1, "empties 12 pf at vg in a few ns; l 0.5 for leakage at 1.98 v"),
@@ -58,7 +58,7 @@ groups = [
     ("booster input", [
         nat("M10", "DA", "FB", "TAIL", 100, 0.9, 10, "w*l 90 um2: pair offset 2.7 mv at 3 sigma"),
         nat("M11", "DB", "VREF", "TAIL", 100, 0.9, 10, "w*l 90 um2: pair offset 2.7 mv at 3 sigma"),
-        r("R1", "TAIL", "TB", 1100, "about 1 mohm: 0.6 ua tail from vref less the native vgs"),
+        r("R1", "TAIL", "TB", 1500, "about 1.4 mohm: 0.45 ua tail from vref less the native vgs, five mirror branches hang on it"),
         n("M12", "TB", "EN_I", "VSS", 1, 0.5, 1, "tail switch, zero current in sleep"),
         lvt("M13", "DA", "DA", "VIN", 1, MIRROR_L, 1, "l 8 at w 1 runs at gm/id 6.3: 0.75 mv sigma at fb against 2.5 mv at l 2; l 12 gave 0.5 mv but slowed the wake release"),
         lvt("M14", "DB", "DB", "VIN", 1, MIRROR_L, 1, "as m13"),
@@ -118,7 +118,7 @@ groups = [
         nat("M52", "PD", "VGD", "CT", 10, 0.9, 2, "fast comparator pair, offset not critical"),
         r("R4", "CT", "CB", 100, "about 100 kohm: 5 ua tail while pre-charging"),
         n("M53", "CB", "PE", "VSS", 1, 0.5, 1, "tail switch"),
-        p("M59", "PH", "PEB", "VIN", 4, 0.15, 1, "load header: the natives conduct at vgs 0, so the loads are cut when idle"),
+        p("M59", "PH", "PEB", "VIN", 4, 0.35, 1, "load header: the natives conduct at vgs 0, so the loads are cut when idle; l 0.35 for its off leakage"),
         lvt("M54", "PD", "PD", "PH", 2, 0.5, 1, "mirror load"),
         lvt("M55", "PG", "PD", "PH", 2, 0.5, 1, "mirror load, output pg"),
         n("M56", "PG", "PEB", "VSS", 0.5, 0.15, 1, "holds pg low when idle"),
@@ -129,7 +129,7 @@ groups = [
         n("M60", "DONEB", "PG", "VSS", 0.5, 0.15, 1, "level detect"),
         p("M61", "DONEB", "PG", "VIN", 1, 0.15, 1, "level detect"),
         n("M62", "DONE", "DONEB", "VSS", 0.5, 0.15, 1, ""),
-        p("M63", "DONE", "DONEB", "VIN", 1, 0.15, 1, ""),
+        p("M63", "DONE", "DONEB", "VIN", 1, 0.35, 1, "off in regulation, l 0.35 for leakage"),
         p("M64", "ARM", "EN_I", "VIN", 1, 0.5, 1, "arms in sleep; l 0.5 keeps its off leakage far below the leak"),
         n("M65", "ARM", "DONE", "VSS", 1, 0.15, 1, "disarms once vg reaches its level"),
         n("M66", "ARM", "EN_I", "LK", 0.5, 0.5, 1, "no leak current in sleep"),
@@ -148,7 +148,7 @@ groups = [
         p("M80", "N4", "PE", "VIN", 1, 0.15, 1, ""),
         p("M81", "RUN", "ENB_I", "N4", 1, 0.15, 1, ""),
         n("M82", "RUNB", "RUN", "VSS", 0.5, 0.15, 1, ""),
-        p("M83", "RUNB", "RUN", "VIN", 1, 0.15, 1, ""),
+        p("M83", "RUNB", "RUN", "VIN", 1, 0.35, 1, "off in regulation, l 0.35 for leakage"),
     ]),
 ]
 

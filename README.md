@@ -51,18 +51,18 @@ lists the crossings of temperature and supply that miss. The design is not signe
 |---|---|---|---|---|---|---|
 | vout_low | VOUT, lowest over line 1.62-1.98 V and load 50 uA-5 mA, untrimmed, mean-3sigma of mismatch | 0.97 to 1.03 V | 0.9919 to 1.008 | 0.9913 to 1.008 | 0.9925 to 1.009 | met |
 | vout_high | VOUT, highest over line 1.62-1.98 V and load 50 uA-5 mA, untrimmed, mean+3sigma of mismatch | 0.97 to 1.03 V | 0.9933 to 1.01 | 0.9928 to 1.009 | 0.994 to 1.011 | met |
-| line_drop | VOUT at VIN 1.8 V less VOUT at VIN 1.62 V, 5 mA load | <= 10 mV | 0.5541 | 0.6396 | 0.5029 | met |
-| ground_current | ground current, VIN current less load current, 50 uA load | <= 60 uA | 45.47 |  |  | met |
-| sleep_current | VIN current in sleep, no load, 85 C, from a transient | <= 2 uA | 0.0632 | 0.0126 | 0.4388 | met |
-| undershoot | VOUT undershoot, load step 0.5 to 5 mA, 100 ns edge | <= 120 mV | 103.9 | 98.61 | 112.3 | met |
-| undershoot_stretch | VOUT undershoot, load step 0.5 to 5 mA, 100 ns edge (stretch) | <= 90 mV | 103.9 | 98.61 | 112.3 | stretch, missed |
-| wake_time | EN rising to VOUT within 1% of its final value for good, 1 mA load | <= 2 us | 0.2667 | 0.6801 | 0.7228 | met |
-| wake_overshoot | highest VOUT during wake-up, 1 mA load | <= 1.1 V | 1.016 | 0.9991 | 1.064 | met |
-| psrr_10k | ripple rejection VIN to VOUT at 10 kHz, 5 mA load | >= 40 dB | 47.94 | 45.47 | 49.21 | met |
-| psrr_1m | ripple rejection VIN to VOUT at 1 MHz, 5 mA load (stretch) | >= 20 dB | 13.33 | 13.32 | 13.15 | stretch, missed |
-| function_typ | whole circuit, sleep-wake-load-sleep-wake cycle: worst \|VOUT - 1.000 V\| where it regulates, typical corner | <= 30 mV | 25.27 |  |  | met |
-| function_all | whole circuit, sleep-wake-load-sleep-wake cycle: worst \|VOUT - 1.000 V\| where it regulates, every corner | <= 30 mV | 25.27 | 23.19 | 27.71 | met |
-| phase_margin | phase margin of the regulation loop, at 50 uA and at 5 mA | >= 45 deg | 67.16 | 71.78 | 63.12 | met |
+| line_drop | VOUT at VIN 1.8 V less VOUT at VIN 1.62 V, 5 mA load | <= 10 mV | 0.5541 | 0.6396 | 0.5031 | met |
+| ground_current | ground current, VIN current less load current, 50 uA load | <= 60 uA | 45.08 |  |  | met |
+| sleep_current | VIN current in sleep, no load, 85 C, from a transient | <= 2 uA | 0.04539 | 0.01016 | 0.3096 | met |
+| undershoot | VOUT undershoot, load step 0.5 to 5 mA, 100 ns edge | <= 120 mV | 103.8 | 98.54 | 112.1 | met |
+| undershoot_stretch | VOUT undershoot, load step 0.5 to 5 mA, 100 ns edge (stretch) | <= 90 mV | 103.8 | 98.54 | 112.1 | stretch, missed |
+| wake_time | EN rising to VOUT within 1% of its final value for good, 1 mA load | <= 2 us | 0.2781 | 0.6889 | 0.7946 | met |
+| wake_overshoot | highest VOUT during wake-up, 1 mA load | <= 1.1 V | 1.018 | 0.9994 | 1.068 | met |
+| psrr_10k | ripple rejection VIN to VOUT at 10 kHz, 5 mA load | >= 40 dB | 47.94 | 45.46 | 49.21 | met |
+| psrr_1m | ripple rejection VIN to VOUT at 1 MHz, 5 mA load (stretch) | >= 20 dB | 13.34 | 13.32 | 13.17 | stretch, missed |
+| function_typ | whole circuit, sleep-wake-load-sleep-wake cycle: worst \|VOUT - 1.000 V\| where it regulates, typical corner | <= 30 mV | 25.25 |  |  | met |
+| function_all | whole circuit, sleep-wake-load-sleep-wake cycle: worst \|VOUT - 1.000 V\| where it regulates, every corner | <= 30 mV | 25.25 | 23.18 | 27.68 | met |
+| phase_margin | phase margin of the regulation loop, at 50 uA and at 5 mA | >= 45 deg | 67.37 | 71.96 | 63.34 | met |
 | bias_start | reference current within 10% of its final value, from EN rising and from a VIN ramp with EN high | <= 1 us | 0.5099 | 0.5603 | 0.4584 | met |
 | model_wake | wake-up time of the real-number model against the transistors, same corner | <= 15 % |  |  |  | not built |
 | burst_current | model: average VIN current over 1000 bursts, 200 us at 5 mA in a 10 ms period (stretch; the load alone averages 100 uA) | <= 103 uA |  |  |  | not built |
@@ -80,11 +80,11 @@ lists the crossings of temperature and supply that miss. The design is not signe
 | pass_vgs_step | pass array VGS(5 mA) - VGS(0.5 mA), VSB 1 V | <= 110 mV | 97.88 | 92.4 | 107.2 | met |
 | bias_current | reference current block, all VIN current | <= 8 uA | 6.087 | 5.086 | 7.606 | met |
 | div_pole | divider's FB pole, at least 8 times the 1.1 MHz unity-gain frequency | >= 8.8 MHz | 73.47 | 1000 | 26.2 | met |
-| boost_idle | largest booster current into or out of VG over line and load, in every mismatch sample | <= 100 nA | 0.005385 | 2.564e-05 | 0.3037 | met |
-| boost_band_low | booster's lower dead-band edge at FB, where it first sources 100 nA | -15 to -10 mV | -8.073 | -8.129 | -8.409 | missed |
-| boost_band_high | booster's upper dead-band edge at FB, where it first sinks 100 nA | 10 to 15 mV | 8.171 | 8.771 | 7.469 | missed |
-| wake_idle_current | wake block's VIN current in regulation, booster idle | <= 2 uA | 1.714 | 1.268 | 2.704 | missed |
-| clamp_release | EN rising to the VG clamp's release | <= 20 ns | 0.929 | 1.07 | 0.8423 | met |
+| boost_idle | largest booster current into or out of VG over line and load, in every mismatch sample | <= 100 nA | 0.006775 | 3.097e-05 | 0.3756 | met |
+| boost_band_low | booster's lower dead-band edge at FB, where it first sources 100 nA | -15 to -10 mV | -7.751 | -7.691 | -8.111 | missed |
+| boost_band_high | booster's upper dead-band edge at FB, where it first sinks 100 nA | 10 to 15 mV | 7.313 | 7.748 | 6.598 | missed |
+| wake_idle_current | wake block's VIN current in regulation, booster idle | <= 2 uA | 1.32 | 0.9594 | 1.85 | met |
+| clamp_release | EN rising to the VG clamp's release | <= 20 ns | 0.937 | 1.087 | 0.84 | met |
 
 ## Use
 
