@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan, and who worked
 concrete cases through it by hand from the kit's model cards. A second review of the plan added cases S1 and S2.
-Changes to the architecture made while building, R1 and R2, were worked through the same way.
+Changes to the architecture made while building, R1 to R4, were worked through the same way.
 Each finding below was fixed in the plan or the design. The last column names the bench or test that shows the fix, and
 ``pending`` where that part is not built yet.
 
@@ -39,7 +39,8 @@ Each finding below was fixed in the plan or the design. The last column names th
        0.5 to 5 mA step. Cgs pulls VG down further, and a large Cc slows the loop.
      - high
      - Cc sized from f_u alone, the pass width taken from the kit's ID-VGS at VSB 1 V, and an error-driven VG
-       booster fed from VIN through res_high_po.
+       booster whose tail is a res_high_po resistor, so it needs no beta multiplier. The
+       booster is weaker than planned (R4).
      - ``pass_iv`` prints the VGS step at every corner; ``step`` at every corner.
    * - F5
      - At ss -20 C and 1.62 V a timed pre-charge reaches only 76% of VG, f_u falls to 0.33-0.40 MHz and the
@@ -111,3 +112,20 @@ Each finding below was fixed in the plan or the design. The last column names th
      - high
      - The leak is an NMOS biased at VREF, about 40 nA at ff 85 C against 200 fF on ARM.
      - ``dc`` with 30 mismatch samples at every corner; ``wake`` at every corner.
+   * - R3
+     - The wake block takes VOUT as a port, for a replica of one pass finger at a quarter width (gate VG, source
+       VOUT) that limits the booster's outputs to about the replica's current. The cases worked through were the
+       replica's own current into VOUT (1/800 of the load) and its header's leakage in sleep at ff 85 C.
+     - medium
+     - Kept, since it stops the sink near VG's light-load level (S1). The header is an L = 0.5 um PMOS cut by
+       ENB_I.
+     - ``sleep`` at every corner; ``cycle`` at every corner, with its 100 ns step to 50 uA and its wake at 50 uA.
+   * - R4
+     - The booster's output reaches 5.5-13 uA at 100 mV beyond its band instead of the planned 50-100 uA, and its
+       band is taken where it first conducts 100 nA. With 50-100 uA, or with twice the present output, the
+       booster and the amplifier formed a second loop that cycled at 1.4 MHz after a load step at ff 85 C.
+     - medium
+     - Kept. The step's undershoot is set by the follower before the booster acts, and the wake meets its rows
+       without a stronger booster.
+     - ``step``, ``wake`` and ``cycle`` at every corner; the crossings of temperature and supply recorded in the
+       design notes.
