@@ -165,9 +165,24 @@ booster first conducts 100 nA, which is the edge that matters for the idle boost
 
 Three crossings still miss. At 85 C and 1.62 V the cycle error at the end of the light-load ramp is 30.3 mV (tt)
 and 31.8 mV (ss), and 31.3 mV at ss, 85 C and 1.98 V, because the follower's subthreshold slope grows with
-temperature. A minimum load of 40 uA instead of 30 uA gave 28.7 mV (tt) and 30.3 mV (ss) at 85 C and 1.62 V, with
-54.3 uA of ground current at tt against 60 uA, so it was not kept. At the same crossing the undershoot is 120.6 mV
-(tt) and 121.1 mV (ss) against 120 mV. These cases stay on the pending list.
+temperature. Three attempts were run on the cycle at these crossings, and none was kept:
+
+1. A minimum load of 40 uA instead of 30 uA gave 28.7 mV (tt) and 30.3 mV (ss) at 85 C and 1.62 V, with 54.3 uA of
+   ground current at tt against 60 uA.
+2. The booster's sink moved from VG to VOUT, without its replica limit, so that it discharges the output when VOUT
+   is high: 29.6 mV (tt) and 30.9 mV (ss) at 85 C and 1.62 V.
+3. The same with the sink's output mirror at x40 instead of x13: 29.8 mV (tt) and 31.4 mV (ss).
+
+At the same crossing the undershoot is 120.6 mV (tt) and 121.0 mV (ss) against 120 mV. These cases stay on the
+pending list.
+
+Amplifier gain at light load
+----------------------------
+
+The amplifier's gain at 50 uA load is 52.0 dB at ff 85 C against the 54 dB budget, because VG falls to 0.87 V
+there and the output cascode's margin shrinks. Widening the cascode bias diode (M12, W 1.2 to 2 um) lowered VCAS
+and gave 54.1 dB at ff, with every device saturated by at least 29.5 mV at ss -20 C, but the cycle error at the
+hot crossings rose by about 0.5 mV (30.2 mV at tt, 85 C and 1.98 V), so it was not kept.
 
 Wake block current at the fast corner
 -------------------------------------
