@@ -53,3 +53,20 @@ plots: netlists
 .PHONY: results
 results:
 	python3 scripts/results_table.py signoff/jaldo.toml build/signoff/jaldo/spec/values.csv
+
+# crossings of temperature and supply at every process corner, outside CI; results in build/cross/*.log
+# signoff sim exits 1 on a missed row, which is a result here, and 2 on an error, which stops the target
+CROSS_BENCHES := wake step start bias boost ea cycle line iq psrr
+
+.PHONY: crossings
+crossings: netlists
+	mkdir -p build/cross
+	for bench in $(CROSS_BENCHES); do \
+	  signoff sim signoff/jaldo.toml $$bench --corner $(CORNERS) --at temp=-20,85 --at vdd=1.62,1.98 \
+	    --out build/cross/$$bench > build/cross/$$bench.log 2>&1; \
+	  status=$$?; [ $$status -le 1 ] || { echo "$$bench: signoff sim failed, see build/cross/$$bench.log"; exit 1; }; \
+	done
+	signoff sim signoff/jaldo.toml loop --corner $(CORNERS) --at temp=-20,85 --at vdd=1.62,1.98 \
+	  --at iload=5e-05,0.005 --out build/cross/loop > build/cross/loop.log 2>&1; \
+	  status=$$?; [ $$status -le 1 ] || { echo "loop: signoff sim failed, see build/cross/loop.log"; exit 1; }
+	grep -h "^row" build/cross/*.log
