@@ -86,6 +86,11 @@ lists the crossings of temperature and supply that miss. The design is not signe
 | wake_idle_current | wake block's VIN current in regulation, booster idle | <= 2 uA | 1.32 | 0.9594 | 1.85 | met |
 | clamp_release | EN rising to the VG clamp's release | <= 20 ns | 0.937 | 1.087 | 0.84 | met |
 
+The ea bench drives the amplifier from its own 6 uA tail, so ea_unity_slow and ea_unity_fast leave out the
+reference block's spread, which the loop bench's phase margin includes. div_pole prints 1000 MHz where the
+feed-forward capacitor gives the divider a phase lead instead of a lag. The crossings of temperature and supply
+(`make crossings`) are run outside CI, and their misses are listed in `signoff/pending`.
+
 ## Use
 
 ```
