@@ -57,6 +57,39 @@ at 100 mV. A replica of one pass finger (gate VG, source VOUT) limits both outpu
 so at light load the booster can neither pull VG far below its light-load level nor lift it far above. Inside the
 band the booster is idle, so the amplifier alone sets VOUT and the phase margin.
 
+Load transients outside the rows
+--------------------------------
+
+The cycle bench also shows edges that no row judges, because its error is taken 2 us after each fast edge and the
+wake row runs at 1 mA. These peaks are from the same run as the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event (100 ns edges)
+     - tt 27 C 1.8 V
+     - ss -20 C 1.62 V
+     - ff 85 C 1.98 V
+   * - VOUT low after 0.5 to 5 mA
+     - 0.896 V
+     - 0.900 V
+     - 0.889 V
+   * - VOUT high after 5 to 0.5 mA
+     - 1.109 V
+     - 1.102 V
+     - 1.119 V
+   * - VOUT high after 5 mA to 50 uA
+     - 1.164 V
+     - 1.152 V
+     - 1.180 V
+   * - VOUT high in a wake at 50 uA
+     - 1.094 V
+     - 1.033 V
+     - 1.150 V
+
+A load that needs VOUT below 1.1 V at every moment must not drop from 5 mA to light load in 100 ns, and should
+draw at least 1 mA while EN rises at the fast corner.
+
 Characteristics
 ---------------
 

@@ -125,23 +125,9 @@ and the systematic error added together, about 13 mV, so this stays open in the 
 Observations without a row
 --------------------------
 
-The cycle's wake at 50 uA peaks at 1.145 V at ff 85 C, and the 100 ns step from 5 mA to 50 uA peaks at 1.164 V
+The cycle's wake at 50 uA peaks at 1.150 V at ff 85 C, and the 100 ns step from 5 mA to 50 uA peaks at 1.164 V
 (tt) and 1.180 V (ff). The wake ceiling of 1.1 V is a row at 1 mA only, and the cycle's windows leave 2 us after
-each fast edge out, so no row sees these peaks.
-
-Bias current at the fast corner
--------------------------------
-
-The reference block drew 8.84 uA at ff 85 C and 1.98 V against its 8 uA budget, since the beta multiplier works
-in weak inversion, so its current is n UT ln K over a res_high_po resistor at its low corner. The core now runs at
-0.25 uA a branch (Rs doubled to 296 kOhm) and the output mirror gives 23 units, 5.75 uA to the amplifier at tt.
-The block draws 6.1, 5.1 and 7.6 uA at tt, ss and ff. The start takes 0.51 us at tt instead of 0.23 us, within the
-bias_start row of 1 us but above the plan's 0.3 us.
-
-The wake became faster and rang less at the same time: 0.27, 0.68 and 1.11 us at tt, ss and ff, from 1.13, 1.21
-and 1.65 us, and the ringing of the fast corner after the pre-charge overshoot is gone. The amplifier's tail now
-rises over about 0.5 us, so it pushes on VG less while the pre-charge and the booster act. This was seen in the
-wake bench and was not analysed further.
+each fast edge out, so no row sees these peaks. The datasheet lists them.
 
 Crossings of temperature and supply
 -----------------------------------
