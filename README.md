@@ -40,7 +40,8 @@ testbenches are ngspice decks in `benches/`. The datasheet is `doc/datasheet.rst
 ## Results
 
 Every figure below is from the schematic with estimated wire loads, at the three corners of the specification,
-from the `signoff run signoff/jaldo.toml` that `.ci/run` made on 2026-12-25 on the commit that added this table.
+from the `signoff run signoff/jaldo.toml` that `.ci/run` made in a clean clone, with an empty HOME, on
+2026-12-25, of the commit that last changed this README.
 `make results` prints the table (scripts/results_table.py) from that run's build/signoff/jaldo/spec/values.csv.
 A row over a list of conditions shows the worst value at each corner, and a row with mismatch shows the range of
 its 3-sigma bounds or its worst sample. Rows from ea_gain down are the project's own block budgets. The run's
