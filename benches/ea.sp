@@ -1,20 +1,23 @@
-* jaldo_ea in its loop: pass array, 100 pf, 1 ma load, ideal divider, loop broken at fb for ac
+* jaldo_ea in its loop: reference block, pass array, 100 pf, divider, 1 ma load, loop broken at fb for ac
 
 xea vinea vss vref fb vg ib jaldo_ea
+xbias vin vss en_i enb_i ib jaldo_bias
 xpass vin vg vout vss jaldo_pass
+xdiv vout fbdiv vss en_i jaldo_div
 xcout vout vss jaldo_cout
 
 vvin vin 0 {vdd} ac 0
 vvss vss 0 0
 vmeter vin vinea 0
-ibias vin ib 6u
 vvref vref_src 0 0.5
 rvref vref_src vref 10k
 iload vout vss 1m
 
-* ideal divider, 50 kohm thevenin
-rtop vout fbdiv 100k
-rbottom fbdiv vss 100k
+* enables as the wake block's buffer drives them
+ven en_src 0 {vdd}
+ren en_src en_i 1k
+venb enb_src 0 0
+renb enb_src enb_i 1k
 
 * loop closed at dc through the inductor, opened for ac at fb
 lbreak fbdiv fb 1g

@@ -264,29 +264,29 @@ corner. The rows that are missed are listed with their reasons in the pending li
    * - ea_gain
      - amplifier dc gain, loop at 1 mA load
      - >= 54 dB
-     - 57.89
-     - 56.13
-     - 57.23
+     - 57.77
+     - 55.88
+     - 57.45
      - met
    * - ea_gain_light
      - amplifier dc gain, loop at 50 uA load
      - >= 54 dB
-     - 57.76
-     - 56.8
-     - 51.98
+     - 57.67
+     - 56.41
+     - 53.53
      - missed
    * - ea_saturation
      - smallest VDS - VDSAT over the amplifier's devices at 1 mA load
      - >= 0 mV
-     - 74.7
-     - 61
-     - 87.36
+     - 73.07
+     - 56.47
+     - 91.83
      - met
    * - ea_unity_slow
      - loop unity-gain frequency at 1 mA, slow corner
      - >= 0.7 MHz
      -
-     - 0.8563
+     - 0.7719
      -
      - met
    * - ea_unity_fast
@@ -294,7 +294,7 @@ corner. The rows that are missed are listed with their reasons in the pending li
      - <= 1.1 MHz
      -
      -
-     - 0.73
+     - 0.8742
      - met
    * - pass_vgs
      - pass array VGS at 5 mA, VSB 1 V

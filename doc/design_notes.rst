@@ -165,8 +165,9 @@ pending list.
 Amplifier gain at light load
 ----------------------------
 
-The amplifier's gain at 50 uA load is 52.0 dB at ff 85 C against the 54 dB budget, because VG falls to 0.87 V
-there and the output cascode's margin shrinks. Widening the cascode bias diode (M12, W 1.2 to 2 um) lowered VCAS
+The amplifier's gain at 50 uA load was 52.0 dB at ff 85 C against the 54 dB budget in a bench with an ideal 6 uA
+tail and an ideal divider, because VG falls to 0.87 V there and the output cascode's margin shrinks. With the ea
+bench on the reference block and the divider cell, as it now runs, the figure is 53.5 dB. Widening the cascode bias diode (M12, W 1.2 to 2 um) lowered VCAS
 and gave 54.1 dB at ff, with every device saturated by at least 29.5 mV at ss -20 C, but the cycle error at the
 hot crossings rose by about 0.5 mV (30.2 mV at tt, 85 C and 1.98 V), so it was not kept.
 

@@ -48,7 +48,7 @@ Each finding below was fixed in the plan or the design. The last column names th
      - high
      - Pre-charge to a level near 1.15 V, the booster finishes the wake, and f_u is held between 0.7 MHz at ss
        and 1.1 MHz at ff.
-     - ``wake`` at every corner; ``ea`` prints f_u at 1 mA with a 6 uA tail at every corner, and ``loop`` prints
+     - ``wake`` at every corner; ``ea`` prints f_u at 1 mA, on the reference block, at every corner, and ``loop`` prints
        f_u and the phase margin of the whole circuit at 50 uA and 5 mA.
    * - F6
      - In the whole-circuit cycle a 0.5 to 5 mA step dips about 100 mV and a 5 mA to 50 uA step overshoots

@@ -65,7 +65,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 250 200 0 0 {name=M7 W=4 L=2 nf=1 mult=1 model=nf
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {tail, 1:1 with M8: 6 ua} 300 170 0 0 0.2 0.2 {}
+T {tail, 1:1 with M8: copies ib_ea, 5.75 ua at tt} 300 170 0 0 0.2 0.2 {}
 C {lab_pin.sym} 270 170 0 1 {name=p25 lab=tail}
 C {lab_pin.sym} 230 200 0 0 {name=p26 lab=IB_EA}
 C {lab_pin.sym} 270 230 0 1 {name=p27 lab=VSS}

@@ -541,7 +541,7 @@ C {lab_pin.sym} 6320 210 0 1 {name=p235 lab=DONE}
 C {lab_pin.sym} 6280 240 0 0 {name=p236 lab=DONEB}
 C {lab_pin.sym} 6320 270 0 1 {name=p237 lab=VSS}
 C {lab_pin.sym} 6320 240 0 1 {name=p238 lab=VSS}
-T {} 6360 190 0 0 0.2 0.2 {}
+T {minimum logic, drives only m65} 6360 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6300 360 0 0 {name=M63 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -599,7 +599,7 @@ C {lab_pin.sym} 6320 1050 0 1 {name=p261 lab=ARMB}
 C {lab_pin.sym} 6280 1080 0 0 {name=p262 lab=ARM}
 C {lab_pin.sym} 6320 1110 0 1 {name=p263 lab=VSS}
 C {lab_pin.sym} 6320 1080 0 1 {name=p264 lab=VSS}
-T {} 6360 1030 0 0 0.2 0.2 {}
+T {arm inverter: small, so it adds little to c5} 6360 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6300 1200 0 0 {name=M69 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -608,7 +608,7 @@ C {lab_pin.sym} 6320 1170 0 1 {name=p265 lab=VIN}
 C {lab_pin.sym} 6280 1200 0 0 {name=p266 lab=ARM}
 C {lab_pin.sym} 6320 1230 0 1 {name=p267 lab=ARMB}
 C {lab_pin.sym} 6320 1200 0 1 {name=p268 lab=VIN}
-T {} 6360 1150 0 0 0.2 0.2 {}
+T {twice the nmos for a centred threshold} 6360 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 6300 1320 0 0 {name=M72 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -626,7 +626,7 @@ C {lab_pin.sym} 6320 1410 0 1 {name=p273 lab=PE}
 C {lab_pin.sym} 6280 1440 0 0 {name=p274 lab=ENB_I}
 C {lab_pin.sym} 6320 1470 0 1 {name=p275 lab=VSS}
 C {lab_pin.sym} 6320 1440 0 1 {name=p276 lab=VSS}
-T {} 6360 1390 0 0 0.2 0.2 {}
+T {nor input, as m72} 6360 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6300 1560 0 0 {name=M74 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -635,7 +635,7 @@ C {lab_pin.sym} 6320 1530 0 1 {name=p277 lab=VIN}
 C {lab_pin.sym} 6280 1560 0 0 {name=p278 lab=ARMB}
 C {lab_pin.sym} 6320 1590 0 1 {name=p279 lab=N3}
 C {lab_pin.sym} 6320 1560 0 1 {name=p280 lab=VIN}
-T {} 6360 1510 0 0 0.2 0.2 {}
+T {series pmos of the nor, twice the nmos} 6360 1510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6300 1680 0 0 {name=M75 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -644,7 +644,7 @@ C {lab_pin.sym} 6320 1650 0 1 {name=p281 lab=N3}
 C {lab_pin.sym} 6280 1680 0 0 {name=p282 lab=ENB_I}
 C {lab_pin.sym} 6320 1710 0 1 {name=p283 lab=PE}
 C {lab_pin.sym} 6320 1680 0 1 {name=p284 lab=VIN}
-T {} 6360 1630 0 0 0.2 0.2 {}
+T {series pmos of the nor, as m74} 6360 1630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 6300 1800 0 0 {name=M76 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -653,7 +653,7 @@ C {lab_pin.sym} 6320 1770 0 1 {name=p285 lab=PEB}
 C {lab_pin.sym} 6280 1800 0 0 {name=p286 lab=PE}
 C {lab_pin.sym} 6320 1830 0 1 {name=p287 lab=VSS}
 C {lab_pin.sym} 6320 1800 0 1 {name=p288 lab=VSS}
-T {} 6360 1750 0 0 0.2 0.2 {}
+T {pe inverter, minimum logic} 6360 1750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6300 1920 0 0 {name=M77 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -662,7 +662,7 @@ C {lab_pin.sym} 6320 1890 0 1 {name=p289 lab=VIN}
 C {lab_pin.sym} 6280 1920 0 0 {name=p290 lab=PE}
 C {lab_pin.sym} 6320 1950 0 1 {name=p291 lab=PEB}
 C {lab_pin.sym} 6320 1920 0 1 {name=p292 lab=VIN}
-T {} 6360 1870 0 0 0.2 0.2 {}
+T {twice the nmos; drives the gates of m57 and m59} 6360 1870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 6300 2040 0 0 {name=M78 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -680,7 +680,7 @@ C {lab_pin.sym} 6320 2130 0 1 {name=p297 lab=RUN}
 C {lab_pin.sym} 6280 2160 0 0 {name=p298 lab=ENB_I}
 C {lab_pin.sym} 6320 2190 0 1 {name=p299 lab=VSS}
 C {lab_pin.sym} 6320 2160 0 1 {name=p300 lab=VSS}
-T {} 6360 2110 0 0 0.2 0.2 {}
+T {nor input, as m78} 6360 2110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6300 2280 0 0 {name=M80 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -689,7 +689,7 @@ C {lab_pin.sym} 6320 2250 0 1 {name=p301 lab=VIN}
 C {lab_pin.sym} 6280 2280 0 0 {name=p302 lab=PE}
 C {lab_pin.sym} 6320 2310 0 1 {name=p303 lab=N4}
 C {lab_pin.sym} 6320 2280 0 1 {name=p304 lab=VIN}
-T {} 6360 2230 0 0 0.2 0.2 {}
+T {series pmos of the nor, twice the nmos} 6360 2230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6300 2400 0 0 {name=M81 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -698,7 +698,7 @@ C {lab_pin.sym} 6320 2370 0 1 {name=p305 lab=N4}
 C {lab_pin.sym} 6280 2400 0 0 {name=p306 lab=ENB_I}
 C {lab_pin.sym} 6320 2430 0 1 {name=p307 lab=RUN}
 C {lab_pin.sym} 6320 2400 0 1 {name=p308 lab=VIN}
-T {} 6360 2350 0 0 0.2 0.2 {}
+T {series pmos of the nor, as m80} 6360 2350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 6300 2520 0 0 {name=M82 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -707,7 +707,7 @@ C {lab_pin.sym} 6320 2490 0 1 {name=p309 lab=RUNB}
 C {lab_pin.sym} 6280 2520 0 0 {name=p310 lab=RUN}
 C {lab_pin.sym} 6320 2550 0 1 {name=p311 lab=VSS}
 C {lab_pin.sym} 6320 2520 0 1 {name=p312 lab=VSS}
-T {} 6360 2470 0 0 0.2 0.2 {}
+T {run inverter, drives m44 only} 6360 2470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6300 2640 0 0 {name=M83 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

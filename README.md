@@ -72,11 +72,11 @@ lists the crossings of temperature and supply that miss. The design is not signe
 | logic_setup | worst setup slack of the routed control logic, slow and fast corners, 5% derate | >= 0 ns |  |  |  | not built |
 | logic_hold | worst hold slack of the routed control logic, slow and fast corners, 5% derate | >= 0 ns |  |  |  | not built |
 | logic_route | routing and DRC violations of the routed control logic | <= 0 |  |  |  | not built |
-| ea_gain | amplifier dc gain, loop at 1 mA load | >= 54 dB | 57.89 | 56.13 | 57.23 | met |
-| ea_gain_light | amplifier dc gain, loop at 50 uA load | >= 54 dB | 57.76 | 56.8 | 51.98 | missed |
-| ea_saturation | smallest VDS - VDSAT over the amplifier's devices at 1 mA load | >= 0 mV | 74.7 | 61 | 87.36 | met |
-| ea_unity_slow | loop unity-gain frequency at 1 mA, slow corner | >= 0.7 MHz |  | 0.8563 |  | met |
-| ea_unity_fast | loop unity-gain frequency at 1 mA, fast corner | <= 1.1 MHz |  |  | 0.73 | met |
+| ea_gain | amplifier dc gain, loop at 1 mA load | >= 54 dB | 57.77 | 55.88 | 57.45 | met |
+| ea_gain_light | amplifier dc gain, loop at 50 uA load | >= 54 dB | 57.67 | 56.41 | 53.53 | missed |
+| ea_saturation | smallest VDS - VDSAT over the amplifier's devices at 1 mA load | >= 0 mV | 73.07 | 56.47 | 91.83 | met |
+| ea_unity_slow | loop unity-gain frequency at 1 mA, slow corner | >= 0.7 MHz |  | 0.7719 |  | met |
+| ea_unity_fast | loop unity-gain frequency at 1 mA, fast corner | <= 1.1 MHz |  |  | 0.8742 | met |
 | pass_vgs | pass array VGS at 5 mA, VSB 1 V | <= 0.35 V | 0.1458 | 0.2283 | 0.05554 | met |
 | pass_vgs_step | pass array VGS(5 mA) - VGS(0.5 mA), VSB 1 V | <= 110 mV | 97.88 | 92.4 | 107.2 | met |
 | bias_current | reference current block, all VIN current | <= 8 uA | 6.087 | 5.086 | 7.606 | met |
@@ -87,8 +87,7 @@ lists the crossings of temperature and supply that miss. The design is not signe
 | wake_idle_current | wake block's VIN current in regulation, booster idle | <= 2 uA | 1.32 | 0.9594 | 1.85 | met |
 | clamp_release | EN rising to the VG clamp's release | <= 20 ns | 0.937 | 1.087 | 0.84 | met |
 
-The ea bench drives the amplifier from its own 6 uA tail, so ea_unity_slow and ea_unity_fast leave out the
-reference block's spread, which the loop bench's phase margin includes. div_pole prints 1000 MHz where the
+The ea bench runs the amplifier on the reference block and the divider cell, with the loop broken at FB. div_pole prints 1000 MHz where the
 feed-forward capacitor gives the divider a phase lead instead of a lag. The crossings of temperature and supply
 (`make crossings`) are run outside CI, and their misses are listed in `signoff/pending`.
 
