@@ -14,4 +14,10 @@ xpass VIN vg VOUT VSS jaldo_pass
 xdiv VOUT fb VSS en_i jaldo_div
 xcout VOUT VSS jaldo_cout
 
+* wire loads between the blocks, estimated until the core is placed
+cvg vg VSS 310f
+cfb fb VSS 30f
+cib ib_ea VSS 20f
+cvout VOUT VSS 150f
+
 .ends jaldo

@@ -121,22 +121,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 300 0 0 {name=C1 model=cap_mim_m3_1 W=26 
 T {cc: 2.6 pf with the pass gate puts f_u at 0.7-0.9 mhz} 1030 260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 270 0 0 {name=p49 lab=VG}
 C {lab_pin.sym} 1000 330 0 0 {name=p50 lab=VSS}
-C {capa.sym} 1300 300 0 0 {name=C2 value=30f m=1}
-T {wire load, vg to the pass array} 1320 330 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1300 270 0 0 {name=p51 lab=VG}
-C {lab_pin.sym} 1300 330 0 0 {name=p52 lab=VSS}
-C {capa.sym} 1300 450 0 0 {name=C3 value=20f m=1}
-T {wire load, fb from the divider} 1320 480 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1300 420 0 0 {name=p53 lab=FB}
-C {lab_pin.sym} 1300 480 0 0 {name=p54 lab=VSS}
-C {capa.sym} 1500 300 0 0 {name=C4 value=20f m=1}
-T {wire load, ib_ea from the bias block} 1520 330 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1500 270 0 0 {name=p55 lab=IB_EA}
-C {lab_pin.sym} 1500 330 0 0 {name=p56 lab=VSS}
-C {capa.sym} 1500 450 0 0 {name=C5 value=10f m=1}
-T {wire load, cascode gate line} 1520 480 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1500 420 0 0 {name=p57 lab=vcas}
-C {lab_pin.sym} 1500 480 0 0 {name=p58 lab=VSS}
 C {iopin.sym} -300 -400 0 0 {name=p59 lab=VIN}
 C {iopin.sym} -300 -380 0 0 {name=p60 lab=VSS}
 C {ipin.sym} -300 -360 0 0 {name=p61 lab=VREF}

@@ -14,14 +14,6 @@ C {lab_pin.sym} 220 -30 0 1 {name=p1 lab=VIN}
 C {lab_pin.sym} 180 0 0 0 {name=p2 lab=VG}
 C {lab_pin.sym} 220 30 0 1 {name=p3 lab=VOUT}
 C {lab_pin.sym} 220 0 0 1 {name=p4 lab=VSS}
-C {capa.sym} 0 100 0 0 {name=C1 value=250f m=1}
-T {wire load, gate bus over 200 fingers} 20 80 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 70 0 0 {name=p5 lab=VG}
-C {lab_pin.sym} 0 130 0 0 {name=p6 lab=VSS}
-C {capa.sym} 100 100 0 0 {name=C2 value=150f m=1}
-T {wire load, source strap} 120 130 0 0 0.2 0.2 {}
-C {lab_pin.sym} 100 70 0 0 {name=p7 lab=VOUT}
-C {lab_pin.sym} 100 130 0 0 {name=p8 lab=VSS}
 C {iopin.sym} -200 -100 0 0 {name=p9 lab=VIN}
 C {ipin.sym} -200 -80 0 0 {name=p10 lab=VG}
 C {iopin.sym} -200 -60 0 0 {name=p11 lab=VOUT}

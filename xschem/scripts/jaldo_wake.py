@@ -64,7 +64,6 @@ groups = [
         lvt("M14", "DB", "DB", "VIN", 1, MIRROR_L, 1, "as m13"),
         lvt("M15", "DI", "DA", "VIN", 1, MIRROR_L, 1, "fb-side current, as m13"),
         n("M16", "DI", "DI", "VSS", 1, MIRROR_L, 1, "fb-side current in nmos for both comparisons; l 8 at gm/id 13: 0.5 mv sigma at fb"),
-        c("C1", "FB", "VSS", "10f", "wire load, fb route"),
         mim("C3", "VOUT", "DI", LEAD_SIDE, "170 ff lead from vout past the slow da; none on db, which a fast vout rise would lift above vin"),
     ]),
     ("dead band", [
@@ -123,7 +122,6 @@ groups = [
         lvt("M55", "PG", "PD", "PH", 2, 0.5, 1, "mirror load, output pg"),
         n("M56", "PG", "PEB", "VSS", 0.5, 0.15, 1, "holds pg low when idle"),
         p("M57", "VG", "PEB", "VIN", 1, 0.8, 1, "pull-up, about 120 ua at 1.8 v; a fixed current so pg stays a clean decision"),
-        c("C2", "VG", "VSS", "30f", "wire load, vg route in this cell"),
     ]),
     ("pre-charge one-shot", [
         n("M60", "DONEB", "PG", "VSS", 0.5, 0.15, 1, "level detect"),
