@@ -44,13 +44,23 @@ SINK_STOP = 1
 SOURCE_STOP = 1
 LEAD_SIDE = 9.2
 MIRROR_L = 8
+FILTER_L = 20
+FILTER_SIDE = 20
+REPLICA_W = 400
+SENSE_L = 135
+LOAD_W = 2
 BLEED_L = 12
 
 
 groups = [
     ("en buffer and clamp", [
-        n("M1", "ENB_I", "EN", "VSS", 2, 0.15, 1, "drives 0.3 pf of power-down gates in about 1 ns"),
-        p("M2", "ENB_I", "EN", "VIN", 4, 0.35, 1, "twice the nmos for a centred threshold; l 0.35 because at l 0.15 it leaked 150 na at ff 85 c"),
+        n("M1", "ENX", "EN", "VSS", 2, 0.15, 1, "drives the filter's charge device in about 1 ns"),
+        p("M2", "ENX", "EN", "VIN", 4, 0.35, 1, "twice the nmos for a centred threshold; l 0.35 because at l 0.15 it leaked 150 na at ff 85 c"),
+        p("M6", "EF", "ENX", "VIN", 2, 0.15, 1, "charges the filter in about 1 ns, so a rising en is never delayed"),
+        n("M7", "EF", "ENX", "VSS", 0.5, FILTER_L, 1, f"l {FILTER_L}: a few ua, so ef takes more than 100 ns to reach mid-rail at the fastest crossing"),
+        mim("C6", "EF", "VSS", FILTER_SIDE, f"about {round(2 * FILTER_SIDE ** 2 / 10) * 10:.0f} ff of filter, low leakage"),
+        n("M8", "ENB_I", "EF", "VSS", 2, 0.15, 1, "drives 0.3 pf of power-down gates in about 1 ns"),
+        p("M9", "ENB_I", "EF", "VIN", 4, 0.35, 1, "twice the nmos; l 0.35 for its off leakage in regulation, as m2"),
         n("M3", "EN_I", "ENB_I", "VSS", 2, 0.15, 1, "same drive on en_i"),
         p("M4", "EN_I", "ENB_I", "VIN", 4, 0.15, 1, "same drive on en_i"),
         n("M5", "VG", "ENB_I", "VSS", 2, 0.5, 1, "empties 12 pf at vg in a few ns; l 0.5 for leakage at 1.98 v"),
@@ -110,16 +120,18 @@ groups = [
         n("M97", "SM", "RN", "VSS", SOURCE_STOP, 1, SOURCE_STOP, f"x{SOURCE_STOP} limit on m31: about 2.5 ua of source at 50 ua load, so it cannot ring the light-load loop"),
     ]),
     ("pre-charge level", [
-        r("R2", "VG", "VGD", 140, "130 kohm top of the vg divider"),
-        r("R3", "VGD", "DB0", 108, "100 kohm: vgd = vref at vg near 1.15 v"),
-        n("M50", "DB0", "PE", "VSS", 1, 0.5, 1, "divider cut once vg is up"),
-        nat("M51", "PG", "VREF", "CT", 10, 0.9, 2, "fast comparator pair, offset not critical"),
-        nat("M52", "PD", "VGD", "CT", 10, 0.9, 2, "fast comparator pair, offset not critical"),
+        p("M84", "RD", "PEB", "VIN", 4, 0.35, 1, "replica header: on only while pre-charging, since a native conducts at vgs 0"),
+        nat("M85", "RD", "VG", "RS", REPLICA_W, 0.6, REPLICA_W // 20, f"replica of {REPLICA_W // 20} pass fingers: its vgs at the sense current sits below the pass vgs at 50 ua"),
+        r("R2", "RS", "VGD", SENSE_L, "top of the 1:1 sense divider, about 125 kohm"),
+        r("R3", "VGD", "DB0", SENSE_L, "bottom of the sense divider: vgd = vref when rs = 2 vref"),
+        n("M86", "DB0", "RUNB", "VSS", 1, 0.5, 1, "holds rs at 0 in sleep and opens the divider in regulation"),
+        nat("M51", "PG", "VREF", "CT", 20, 0.9, 4, "comparator pair, w*l 18 um2: 12 mv of level at 3 sigma"),
+        nat("M52", "PD", "VGD", "CT", 20, 0.9, 4, "as m51"),
         r("R4", "CT", "CB", 100, "about 100 kohm: 5 ua tail while pre-charging"),
         n("M53", "CB", "PE", "VSS", 1, 0.5, 1, "tail switch"),
         p("M59", "PH", "PEB", "VIN", 4, 0.35, 1, "load header: the natives conduct at vgs 0, so the loads are cut when idle; l 0.35 for its off leakage"),
-        lvt("M54", "PD", "PD", "PH", 2, 0.5, 1, "mirror load"),
-        lvt("M55", "PG", "PD", "PH", 2, 0.5, 1, "mirror load, output pg"),
+        lvt("M54", "PD", "PD", "PH", LOAD_W, 1, 1, "mirror load; l 1 for a smaller offset, while at w 4 its gate charge made pg flick high as the comparator woke at ff 85 c"),
+        lvt("M55", "PG", "PD", "PH", LOAD_W, 1, 1, "mirror load, output pg, as m54"),
         n("M56", "PG", "PEB", "VSS", 0.5, 0.15, 1, "holds pg low when idle"),
         p("M57", "VG", "PEB", "VIN", 1, 0.8, 1, "pull-up, about 120 ua at 1.8 v; a fixed current so pg stays a clean decision"),
     ]),
