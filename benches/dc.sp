@@ -1,8 +1,18 @@
 * jaldo output voltage over line and load
 
-.include ../netlist/jaldo.spice
-
-xdut vin vout vref en vss jaldo
+* the top level written out, with an ammeter in the wake block's vg pin, because extraction renumbers the
+* booster's own devices
+xwake vin vss en en_i enb_i vg_wake fb vref vout jaldo_wake
+vboost vg_wake vg 0
+xbias vin vss en_i enb_i ib_ea jaldo_bias
+xea vin vss vref fb vg ib_ea jaldo_ea
+xpass vin vg vout vss jaldo_pass
+xdiv vout fb vss en_i jaldo_div
+xcout vout vss jaldo_cout
+cvg vg vss 310f
+cfb fb vss 30f
+cib ib_ea vss 20f
+cvout vout vss 150f
 
 vvin vin 0 {vdd}
 vvss vss 0 0
@@ -15,23 +25,18 @@ ren en_source en 1k
 vload load 0 1
 bload vout vss i = v(load) * 1m * (1 - exp(-max(v(vout), 0) / 50m))
 
-.nodeset v(xdut.vg)=1.15 v(vout)=1.0 v(xdut.fb)=0.5
+.nodeset v(vg)=1.15 v(vout)=1.0 v(fb)=0.5
 
 .control
 set num_threads=1
-save v(vout) @m.xdut.xwake.xm33.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xm43.msky130_fd_pr__nfet_01v8[id]
+save v(vout) i(vboost)
 dc vload 0.05 5.05 0.5 vvin 1.62 1.98 0.06
 let vout_min_v = minimum(v(vout))
 let vout_max_v = maximum(v(vout))
 print vout_min_v vout_max_v
 
-* booster output current into or out of vg, which must stay off in regulation
-let source_na = maximum(abs(@m.xdut.xwake.xm33.msky130_fd_pr__pfet_01v8[id])) * 1e9
-let sink_na = maximum(abs(@m.xdut.xwake.xm43.msky130_fd_pr__nfet_01v8[id])) * 1e9
-let both = vector(2)
-let both[0] = source_na
-let both[1] = sink_na
-let boost_na = vecmax(both)
-print source_na sink_na boost_na
+* wake block's current into or out of vg: the booster's, since the clamp and pull-up are off in regulation
+let boost_na = maximum(abs(i(vboost))) * 1e9
+print boost_na
 .endc
 .end

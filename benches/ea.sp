@@ -24,6 +24,32 @@ lbreak fbdiv fb 1g
 cinject fb inject 1
 vinject inject 0 0 ac 1
 
+* saturation probes: kit devices of the amplifier's sizes held at its nets' voltages through buffers, since
+* extraction renumbers the amplifier's own devices
+ecopy_vin c_vin 0 vinea 0 1
+ecopy_ref c_vref 0 vref 0 1
+ecopy_fb c_fb 0 fb 0 1
+ecopy_vg c_vg 0 vg 0 1
+ecopy_ib c_ib 0 ib 0 1
+ecopy_d1 c_d1 0 xea.d1 0 1
+ecopy_d2 c_d2 0 xea.d2 0 1
+ecopy_vx c_vx 0 xea.vx 0 1
+ecopy_tail c_tail 0 xea.tail 0 1
+ecopy_vcas c_vcas 0 xea.vcas 0 1
+ecopy_vpb c_vpb 0 xea.vpb 0 1
+xprobe1 c_d1 c_vref c_tail 0 sky130_fd_pr__nfet_03v3_nvt L=0.9 W=100 nf=10
+xprobe2 c_d2 c_fb c_tail 0 sky130_fd_pr__nfet_03v3_nvt L=0.9 W=100 nf=10
+xprobe3 c_vx c_vcas c_d1 0 sky130_fd_pr__nfet_01v8 L=2 W=40 nf=4
+xprobe4 c_vg c_vcas c_d2 0 sky130_fd_pr__nfet_01v8 L=2 W=40 nf=4
+xprobe5 c_vx c_vx c_vin c_vin sky130_fd_pr__pfet_01v8_lvt L=10 W=50 nf=5
+xprobe6 c_vg c_vx c_vin c_vin sky130_fd_pr__pfet_01v8_lvt L=10 W=50 nf=5
+xprobe7 c_tail c_ib 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1
+xprobe8 c_ib c_ib 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1
+xprobe9 c_vpb c_ib 0 0 sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1
+xprobe10 c_vpb c_vpb c_vin c_vin sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1
+xprobe11 c_vcas c_vpb c_vin c_vin sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1
+xprobe12 c_vcas c_vcas c_tail 0 sky130_fd_pr__nfet_01v8 L=4 W=1.2 nf=1
+
 .nodeset v(vout)=1 v(vg)=1.15
 
 .control
@@ -34,18 +60,18 @@ alter iload dc=5m
 op
 let vg_5ma_v = v(vg)
 let margin = vector(12)
-let margin[0] = (abs(@m.xea.xm1.msky130_fd_pr__nfet_03v3_nvt[vds]) - abs(@m.xea.xm1.msky130_fd_pr__nfet_03v3_nvt[vdsat])) * 1000
-let margin[1] = (abs(@m.xea.xm2.msky130_fd_pr__nfet_03v3_nvt[vds]) - abs(@m.xea.xm2.msky130_fd_pr__nfet_03v3_nvt[vdsat])) * 1000
-let margin[2] = (abs(@m.xea.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xea.xm3.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-let margin[3] = (abs(@m.xea.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xea.xm4.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-let margin[4] = (abs(@m.xea.xm5.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xea.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-let margin[5] = (abs(@m.xea.xm6.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xea.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-let margin[6] = (abs(@m.xea.xm7.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xea.xm7.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-let margin[7] = (abs(@m.xea.xm8.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xea.xm8.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-let margin[8] = (abs(@m.xea.xm9.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xea.xm9.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-let margin[9] = (abs(@m.xea.xm10.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xea.xm10.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
-let margin[10] = (abs(@m.xea.xm11.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xea.xm11.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
-let margin[11] = (abs(@m.xea.xm12.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xea.xm12.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let margin[0] = (abs(@m.xprobe1.msky130_fd_pr__nfet_03v3_nvt[vds]) - abs(@m.xprobe1.msky130_fd_pr__nfet_03v3_nvt[vdsat])) * 1000
+let margin[1] = (abs(@m.xprobe2.msky130_fd_pr__nfet_03v3_nvt[vds]) - abs(@m.xprobe2.msky130_fd_pr__nfet_03v3_nvt[vdsat])) * 1000
+let margin[2] = (abs(@m.xprobe3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe3.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let margin[3] = (abs(@m.xprobe4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe4.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let margin[4] = (abs(@m.xprobe5.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xprobe5.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+let margin[5] = (abs(@m.xprobe6.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xprobe6.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+let margin[6] = (abs(@m.xprobe7.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe7.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let margin[7] = (abs(@m.xprobe8.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe8.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let margin[8] = (abs(@m.xprobe9.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe9.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let margin[9] = (abs(@m.xprobe10.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xprobe10.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+let margin[10] = (abs(@m.xprobe11.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xprobe11.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+let margin[11] = (abs(@m.xprobe12.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe12.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
 let sat_margin_5ma_mv = vecmin(margin)
 print vg_5ma_v sat_margin_5ma_mv
 
@@ -54,18 +80,18 @@ alter iload dc=50u
 op
 let vg_50ua_v = v(vg)
 let margin = vector(12)
-let margin[0] = (abs(@m.xea.xm1.msky130_fd_pr__nfet_03v3_nvt[vds]) - abs(@m.xea.xm1.msky130_fd_pr__nfet_03v3_nvt[vdsat])) * 1000
-let margin[1] = (abs(@m.xea.xm2.msky130_fd_pr__nfet_03v3_nvt[vds]) - abs(@m.xea.xm2.msky130_fd_pr__nfet_03v3_nvt[vdsat])) * 1000
-let margin[2] = (abs(@m.xea.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xea.xm3.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-let margin[3] = (abs(@m.xea.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xea.xm4.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-let margin[4] = (abs(@m.xea.xm5.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xea.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-let margin[5] = (abs(@m.xea.xm6.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xea.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-let margin[6] = (abs(@m.xea.xm7.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xea.xm7.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-let margin[7] = (abs(@m.xea.xm8.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xea.xm8.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-let margin[8] = (abs(@m.xea.xm9.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xea.xm9.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-let margin[9] = (abs(@m.xea.xm10.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xea.xm10.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
-let margin[10] = (abs(@m.xea.xm11.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xea.xm11.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
-let margin[11] = (abs(@m.xea.xm12.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xea.xm12.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let margin[0] = (abs(@m.xprobe1.msky130_fd_pr__nfet_03v3_nvt[vds]) - abs(@m.xprobe1.msky130_fd_pr__nfet_03v3_nvt[vdsat])) * 1000
+let margin[1] = (abs(@m.xprobe2.msky130_fd_pr__nfet_03v3_nvt[vds]) - abs(@m.xprobe2.msky130_fd_pr__nfet_03v3_nvt[vdsat])) * 1000
+let margin[2] = (abs(@m.xprobe3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe3.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let margin[3] = (abs(@m.xprobe4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe4.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let margin[4] = (abs(@m.xprobe5.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xprobe5.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+let margin[5] = (abs(@m.xprobe6.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xprobe6.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+let margin[6] = (abs(@m.xprobe7.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe7.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let margin[7] = (abs(@m.xprobe8.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe8.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let margin[8] = (abs(@m.xprobe9.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe9.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let margin[9] = (abs(@m.xprobe10.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xprobe10.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+let margin[10] = (abs(@m.xprobe11.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xprobe11.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+let margin[11] = (abs(@m.xprobe12.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe12.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
 let sat_margin_50ua_mv = vecmin(margin)
 print vg_50ua_v sat_margin_50ua_mv
 ac dec 40 1 100meg
@@ -88,21 +114,21 @@ let vx_v = v(xea.vx)
 let vcas_v = v(xea.vcas)
 let tail_vds_mv = v(xea.tail) * 1000
 let ivin_ea_ua = i(vmeter) * 1e6
-let itail_ua = @m.xea.xm7.msky130_fd_pr__nfet_01v8[id] * 1e6
+let itail_ua = @m.xprobe7.msky130_fd_pr__nfet_01v8[id] * 1e6
 let ib_ea_v = v(ib)
 let margin = vector(12)
-let margin[0] = (abs(@m.xea.xm1.msky130_fd_pr__nfet_03v3_nvt[vds]) - abs(@m.xea.xm1.msky130_fd_pr__nfet_03v3_nvt[vdsat])) * 1000
-let margin[1] = (abs(@m.xea.xm2.msky130_fd_pr__nfet_03v3_nvt[vds]) - abs(@m.xea.xm2.msky130_fd_pr__nfet_03v3_nvt[vdsat])) * 1000
-let margin[2] = (abs(@m.xea.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xea.xm3.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-let margin[3] = (abs(@m.xea.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xea.xm4.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-let margin[4] = (abs(@m.xea.xm5.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xea.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-let margin[5] = (abs(@m.xea.xm6.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xea.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-let margin[6] = (abs(@m.xea.xm7.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xea.xm7.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-let margin[7] = (abs(@m.xea.xm8.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xea.xm8.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-let margin[8] = (abs(@m.xea.xm9.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xea.xm9.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-let margin[9] = (abs(@m.xea.xm10.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xea.xm10.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
-let margin[10] = (abs(@m.xea.xm11.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xea.xm11.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
-let margin[11] = (abs(@m.xea.xm12.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xea.xm12.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let margin[0] = (abs(@m.xprobe1.msky130_fd_pr__nfet_03v3_nvt[vds]) - abs(@m.xprobe1.msky130_fd_pr__nfet_03v3_nvt[vdsat])) * 1000
+let margin[1] = (abs(@m.xprobe2.msky130_fd_pr__nfet_03v3_nvt[vds]) - abs(@m.xprobe2.msky130_fd_pr__nfet_03v3_nvt[vdsat])) * 1000
+let margin[2] = (abs(@m.xprobe3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe3.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let margin[3] = (abs(@m.xprobe4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe4.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let margin[4] = (abs(@m.xprobe5.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xprobe5.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+let margin[5] = (abs(@m.xprobe6.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xprobe6.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+let margin[6] = (abs(@m.xprobe7.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe7.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let margin[7] = (abs(@m.xprobe8.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe8.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let margin[8] = (abs(@m.xprobe9.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe9.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let margin[9] = (abs(@m.xprobe10.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xprobe10.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+let margin[10] = (abs(@m.xprobe11.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xprobe11.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+let margin[11] = (abs(@m.xprobe12.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe12.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
 let sat_m1_mv = margin[0]
 let sat_m2_mv = margin[1]
 let sat_m3_mv = margin[2]

@@ -1,6 +1,5 @@
 * jaldo loop gain, broken at fb
 
-.include ../netlist/jaldo.spice
 .param iload=5m
 
 * the top level drawn out so that fb can be opened for ac alone
@@ -10,6 +9,10 @@ xea vin vss vref fb_ea vg ib_ea jaldo_ea
 xpass vin vg vout vss jaldo_pass
 xdiv vout fb_div vss en_i jaldo_div
 xcout vout vss jaldo_cout
+cvg vg vss 310f
+cfb fb_ea vss 30f
+cib ib_ea vss 20f
+cvout vout vss 150f
 
 * closed at dc, open at ac; the test signal enters on the amplifier's side
 lbreak fb_div fb_ea 1meg

@@ -1,0 +1,42 @@
+import re
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# benches that write the top level out, and the nets they rename to break or meter it
+WRITTEN_OUT = {
+    "dc.sp": {"vg_wake": "vg"},
+    "loop.sp": {"fb_div": "fb", "fb_ea": "fb"},
+}
+
+
+def elements(lines):
+    found = {}
+    for line in lines:
+        words = line.lower().split()
+        if words and words[0][0] in "xc" and not words[0].startswith(("xprobe", "cinject")):
+            found[words[0]] = words[1:]
+    return found
+
+
+def top_level():
+    text = (ROOT / "netlist" / "jaldo.spice").read_text()
+    body = re.search(r"^\.subckt jaldo .*?$(.*?)^\.ends", text, re.S | re.M)
+    assert body, "netlist/jaldo.spice has no subckt jaldo"
+    return elements(body.group(1).splitlines())
+
+
+@pytest.mark.parametrize("deck", sorted(WRITTEN_OUT))
+def test_written_out_top_level_matches_the_netlist(deck):
+    renames = WRITTEN_OUT[deck]
+    lines = (ROOT / "benches" / deck).read_text().splitlines()
+    copied = {name: [renames.get(word, word) for word in words] for name, words in elements(lines).items()}
+    assert copied == top_level()
+
+
+def test_a_changed_netlist_is_seen():
+    lines = (ROOT / "benches" / "dc.sp").read_text().replace("cvg vg vss 310f", "cvg vg vss 200f").splitlines()
+    copied = {name: [WRITTEN_OUT["dc.sp"].get(word, word) for word in words] for name, words in elements(lines).items()}
+    assert copied != top_level()
