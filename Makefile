@@ -56,7 +56,10 @@ results:
 
 # crossings of temperature and supply at every process corner, outside CI; results in build/cross/*.log
 # signoff sim exits 1 on a missed row, which is a result here, and 2 on an error, which stops the target
-CROSS_BENCHES := wake step start bias boost ea cycle line iq psrr
+CROSS_BENCHES := wake wake_light glitch step start bias boost ea cycle line iq psrr
+
+# passives against transistors: ss with res and cap low, ff with both high, from cross/passives.toml
+PASSIVE_BENCHES := bias ea pass_iv div boost glitch wake wake_light step
 
 .PHONY: crossings
 crossings: netlists
@@ -69,4 +72,9 @@ crossings: netlists
 	signoff sim signoff/jaldo.toml loop --corner $(CORNERS) --at temp=-20,85 --at vdd=1.62,1.98 \
 	  --at iload=5e-05,0.005 --out build/cross/loop > build/cross/loop.log 2>&1; \
 	  status=$$?; [ $$status -le 1 ] || { echo "loop: signoff sim failed, see build/cross/loop.log"; exit 1; }
+	for bench in $(PASSIVE_BENCHES); do \
+	  signoff sim cross/passives.toml $$bench --corner ss_rclow,ff_rchigh --at temp=-20,85 --at vdd=1.62,1.98 \
+	    --out build/cross/passives_$$bench > build/cross/passives_$$bench.log 2>&1; \
+	  status=$$?; [ $$status -le 1 ] || { echo "$$bench: signoff sim failed, see build/cross/passives_$$bench.log"; exit 1; }; \
+	done
 	grep -h "^row" build/cross/*.log

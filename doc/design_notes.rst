@@ -180,3 +180,71 @@ supply current in the boost bench gave 1.75 uA in the booster's five mirror bran
 the comparator's load header and two inverters). Those four devices now use L = 0.35 um, and the booster's tail
 resistor went from about 1.0 to 1.4 MOhm (0.45 uA at tt). The block draws 1.32, 0.96 and 1.85 uA at tt, ss and ff, the
 dead band moved in by about 0.5 mV, and the crossings gave the same results as before.
+
+EN glitch filter
+----------------
+
+In regulation at 1 mA an EN low pulse of 50 ns emptied VG through the clamp and VOUT fell to 0.35-0.40 V at every
+corner. EN now drives a filter node EF: a 2 um PMOS charges it within about 1 ns when EN rises, so a wake is
+never delayed, and a 0.5/20 um NMOS discharges its 0.8 pF MIM when EN falls. ENB_I and EN_I follow EF, so sleep
+starts 139 ns after EN falls at ff -20 C 1.98 V (the fastest crossing), 198 ns at ff 85 C, 245 ns at tt and 345 ns at
+ss -20 C. ``glitch`` holds VOUT within 3.7-9.7 mV of 1.000 V through low pulses of 30, 60 and 100 ns at 1 mA and
+5 mA at the three corners, and a 30 ns high pulse from sleep returns the circuit to sleep with VG clamped.
+
+The first filter device, W 0.42 um and L 20 um, left the whole circuit without an operating point at ss -20 C:
+ngspice reported a singular matrix at that device's inner drain node. W 0.5 um with the same length converges at
+every corner. The inverter that EF drives first used L 0.15 um for its PMOS, whose off leakage raised the wake
+block's current at ff 85 C to 2.00 uA. It now uses L 0.35 um, as the EN inverter does, and the block draws 1.85 uA.
+
+Pre-charge level from a replica
+-------------------------------
+
+The pre-charge used to stop at an absolute VG of 1.15 V, which lies 0.17 V above the final VG at 50 uA at ff 85 C,
+so a wake at 50 uA peaked at 1.150 V there. The level detector now watches the source RS of a native replica of 20
+pass fingers (W 400 um, L 0.6 um) whose gate is VG. A 1:1 res_high_po divider of about 250 kOhm from RS is its only
+load, so the replica runs at about 4 uA, near half of the pass array's current density at 50 uA (80 uA with the
+minimum load). The pre-charge stops when RS reaches 2 x VREF, that is when VG reaches the level at which the pass
+array would hold 1.000 V at a light load, less about 30 mV for the halved density. The replica's header is on only
+while pre-charging, and the divider's switch holds RS at 0 V in sleep. The comparator pair went from W 10 to W 20
+um for its offset.
+
+With the comparator's loads at W 8 um and L 1 um (for their offset), the pre-charge ended within 2 ns at ff 85 C:
+the loads' gate charge left PD low as the header turned on, so the output mirror drove PG high before the pair had
+decided. Loads of W 4 um did the same at L 0.5 and L 1 um; W 2 um at L 1 um start cleanly at every corner and are
+kept. A PMOS holding PD at VIN between wakes also removed the race, but it fed 10-23 uA through the native pair,
+which conducts at VGS 0, into the pull-down on PG, so it was dropped.
+
+Wake figures after the change (schematic, ``wake`` and ``wake_light``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1 mA settle
+     - 1 mA peak
+     - 50 uA settle
+     - 50 uA peak
+   * - tt 27 C 1.8 V
+     - 0.54 us
+     - 1.005 V
+     - 0.51 us
+     - 1.005 V
+   * - ss -20 C 1.62 V
+     - 0.77 us
+     - 0.999 V
+     - 0.38 us
+     - 1.002 V
+   * - ff 85 C 1.98 V
+     - 0.95 us
+     - 1.024 V
+     - 0.90 us
+     - 1.015 V
+
+Over 30 mismatch samples the wake at 1 mA peaks at 1.009-1.056 V and settles in 0.75-1.47 us at ff 85 C, and
+peaks at 0.995-1.005 V and settles in 0.72-0.82 us at ss -20 C. The wake at 50 uA peaks at 1.009-1.019 V and
+settles in 0.86-0.96 us at ff 85 C (``signoff sim ... --samples 30``, schematic).
+
+Passives against transistors (``cross/passives.toml``, ss with res and cap low, ff with both high, at -20 and
+85 C and 1.62 and 1.98 V, schematic) left the wake rows met, the highest peak being 1.0895 V at ss, res and cap low,
+85 C and 1.62 V. There the pre-charge stops about 0.15 V below the final VG at 1 mA, and the booster and the
+amplifier carry VG about 0.1 V past it before the loop settles.
