@@ -3,9 +3,20 @@ SCHEMATICS := $(CELLS:%=xschem/%.sch)
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
-.PHONY: all netlists clean
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: netlists
+.PHONY: all netlists layout clean
+
+all: netlists layout
+
+# the core's three cells and their assembly, with the GDS, into build/layout
+layout: build/layout/jaldo_core.mag
+
+build/layout/jaldo_core.mag: layout/jaldo_core.tcl
+	rm -rf build/layout
+	$(MAGIC) $< > build/magic.log 2>&1 || { cat build/magic.log; exit 1; }
+	@for cell in jaldo_ea jaldo_wake jaldo_pass jaldo_core; do \
+	  test -s build/layout/$$cell.mag || { echo "magic wrote no $$cell.mag, see build/magic.log"; exit 1; }; done
 
 netlists: $(NETLISTS)
 

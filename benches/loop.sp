@@ -9,10 +9,11 @@ xea vin vss vref fb_ea vg ib_ea jaldo_ea
 xpass vin vg vout vss jaldo_pass
 xdiv vout fb_div vss en_i jaldo_div
 xcout vout vss jaldo_cout
-cvg vg vss 310f
+cvg vg vss 30f
 cfb fb_ea vss 30f
+cref vref vss 10f
 cib ib_ea vss 20f
-cvout vout vss 150f
+cvout vout vss 60f
 
 * closed at dc, open at ac; the test signal enters on the amplifier's side
 lbreak fb_div fb_ea 1meg

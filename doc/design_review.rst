@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan, and who worked
-concrete cases through it by hand from the kit's model cards. A second review of the plan added cases S1 and S2.
-Changes to the architecture made while building, R1 to R4, were worked through the same way.
+concrete cases through it by reading the plan and the kit's model cards. A second review of the plan added cases S1
+and S2. Changes to the architecture made while building, R1 to R4, were worked through the same way. Cases G1 to G7
+come from a review of the first circuit, run on its own netlists at the three corners, and of the revised plan
+for the EN filter, the tracking pre-charge and the layout of the core.
 Each finding below was fixed in the plan or the design. The last column names the bench or test that shows the fix, and
 ``pending`` where that part is not built yet.
 
@@ -129,3 +131,56 @@ Each finding below was fixed in the plan or the design. The last column names th
        without a stronger booster.
      - ``step``, ``wake`` and ``cycle`` at every corner; the crossings of temperature and supply recorded in the
        design notes.
+   * - G1
+     - In regulation at 1 mA an EN low pulse of 50 ns lets the clamp empty VG within a few ns, and 1 mA
+       discharges 100 pF at 10 V/us, so VOUT falls to 0.35-0.40 V at every corner.
+     - high
+     - Sleep is entered only after EN has stayed low for longer than a filter time (139 ns at the fastest
+       crossing). A rising EN charges the filter node within about 1 ns, so a wake is never delayed.
+     - ``glitch`` at every corner (glitch_hold, glitch_sleep_vg, glitch_sleep_current); ``boost`` prints the clamp
+       release (clamp_release).
+   * - G2
+     - A wake at 50 uA at ff 85 C peaks at 1.150 V, because the pre-charge stops at an absolute VG of 1.15 V and
+       the final VG there is 0.98 V. The wake rows run at 1 mA only.
+     - high
+     - The pre-charge level follows the pass device's own VGS through a native replica.
+     - ``wake_light`` at every corner (wake_light_time, wake_light_overshoot).
+   * - G3
+     - A single small replica finger runs at ten times the light-load current density in the detector's divider,
+       or needs a 2.4 MOhm divider whose tap lags the VG ramp by about 90 ns, and the detector's lvt loads add
+       about 55 mV at 3 sigma on VG.
+     - high
+     - A replica of 20 pass fingers, enabled only while pre-charging, with a 1:1 divider of about 250 kOhm as
+       its only load, so it runs at about half the pass array's density at 50 uA. The comparator pair is W 20 um
+       and its loads W 2 um, L 1 um. The level stops at RS = 2 VREF.
+     - ``wake`` and ``wake_light`` at every corner; a wake over 30 mismatch samples at ff 85 C and ss -20 C,
+       recorded in the design notes.
+   * - G4
+     - Native dummies with the gate at VSS conduct about 0.5 uA/um at ff 85 C: beside the amplifier's tail or
+       drains, beside the booster's pair or beside VIN in the pass array they add tail current, cut the gain,
+       or pass current in sleep.
+     - high
+     - Every native dummy has drain, source and gate on VSS on a diffusion of its own. The pass array has no
+       dummies.
+     - ``ea``, ``boost`` and ``sleep`` on the extracted cells; vout_low and vout_high over mismatch on the
+       extracted core.
+   * - G5
+     - Benches that read a device by its instance name find nothing once the cell is extracted, because
+       extraction renumbers devices, so the booster's idle current and the amplifier's margins are never printed.
+     - high
+     - ``dc`` meters the wake block's VG pin with a 0 V source in a written-out top level. ``ea`` reads each
+       margin from a kit device of the same size held at the amplifier's net voltages through buffers.
+     - boost_idle and ea_saturation on the extracted cells at every corner; a test checks the written-out top
+       levels against the netlist.
+   * - G6
+     - Only the three leaf cells are checked, so the straps and rings that place them as the core get neither
+       DRC nor LVS.
+     - medium
+     - The assembled core is a cell of its own in ``signoff/core.toml``, with a schematic of its three
+       instances. ``signoff/jaldo.toml`` keeps the three leaves.
+     - DRC and LVS of ``core.toml``; the planted layout fault; core_wake on the extracted core.
+   * - G7
+     - Extraction keeps one device a finger, so the circuit grows about four times and so does every run.
+     - low
+     - None needed.
+     - The bench times on the first extracted run are recorded in the design notes.

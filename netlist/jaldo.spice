@@ -14,10 +14,13 @@ xpass VIN vg VOUT VSS jaldo_pass
 xdiv VOUT fb VSS en_i jaldo_div
 xcout VOUT VSS jaldo_cout
 
-* wire loads between the blocks, estimated until the core is placed
-cvg vg VSS 310f
+* wire loads of the straps between the blocks, from the placed core at about 0.1 ff/um
+* vg: 250 um of met2 from the amplifier and 40 um from the wake block; fb: 270 um of met3 in the core and the
+* divider's route; vref: 90 um of met3; ib_ea and the output's route to the capacitor and divider are not drawn
+cvg vg VSS 30f
 cfb fb VSS 30f
+cref VREF VSS 10f
 cib ib_ea VSS 20f
-cvout VOUT VSS 150f
+cvout VOUT VSS 60f
 
 .ends jaldo

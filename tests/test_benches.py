@@ -37,6 +37,8 @@ def test_written_out_top_level_matches_the_netlist(deck):
 
 
 def test_a_changed_netlist_is_seen():
-    lines = (ROOT / "benches" / "dc.sp").read_text().replace("cvg vg vss 310f", "cvg vg vss 200f").splitlines()
+    text = (ROOT / "benches" / "dc.sp").read_text()
+    lines = re.sub(r"^cvg vg vss \S+", "cvg vg vss 123f", text, flags=re.M).splitlines()
+    assert lines != text.splitlines()
     copied = {name: [WRITTEN_OUT["dc.sp"].get(word, word) for word in words] for name, words in elements(lines).items()}
     assert copied != top_level()
