@@ -50,8 +50,12 @@ schematics:
 # datasheet plots, committed under doc/plots and made by this target
 CORNERS := tt_27C_1v80,ss_m20C_1v62,ff_85C_1v98
 
-.PHONY: plots
-plots: netlists
+.PHONY: plots layout-plot
+layout-plot: layout
+	mkdir -p doc/plots
+	python3 scripts/layout_png.py build/layout/jaldo_core.gds doc/plots/core_layout.png
+
+plots: netlists layout-plot
 	mkdir -p doc/plots
 	signoff sim signoff/jaldo.toml cycle --corner tt_27C_1v80 --out build/plots_cycle
 	signoff sim signoff/jaldo.toml wake --corner $(CORNERS) --out build/plots_wake

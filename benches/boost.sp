@@ -23,8 +23,8 @@ xpass vpass vg vout vss jaldo_pass
 vvpass vpass 0 {vdd}
 iload vout vss pwl(0 0 0.25u 50u 21u 50u 22u 5m 245u 5m 245.1u 0)
 
-* fb from the divider's thevenin resistance; error held at zero, then swept -110 to +110 mV
-vfb fb_src 0 pwl(0 0.5 21u 0.5 22u 0.39 242u 0.61 245u 0.5)
+* fb from the divider's thevenin resistance; error held at zero, then swept -150 to +150 mV
+vfb fb_src 0 pwl(0 0.5 21u 0.5 22u 0.35 242u 0.65 245u 0.5)
 rfb fb_src fb 50k
 
 .control
@@ -39,15 +39,11 @@ let ivin = -i(vvin)
 meas tran iq avg ivin from=10u to=20u
 meas tran isrc_100 find ibst when err=-0.1 from=23u
 meas tran isnk_100 find ibst when err=0.1 from=23u
-meas tran lo find err when ibst=5u fall=1 from=22u
 meas tran idle_lo find err when ibst=0.1u fall=1 from=22u
 meas tran idle_hi find err when ibst=-0.1u fall=1 from=22u
-meas tran hi find err when ibst=-5u fall=1 from=22u
 meas tran sleep avg ivin from=260u to=270u
 meas tran t_en when en_rel=0.5 rise=1
 meas tran t_clamp when enb_rel=0.1 fall=1
-let band_low_mv = lo * 1000
-let band_high_mv = hi * 1000
 let idle_low_mv = idle_lo * 1000
 let idle_high_mv = idle_hi * 1000
 let isrc_peak_ua = isrc_100 * 1e6
@@ -55,6 +51,6 @@ let isnk_peak_ua = -isnk_100 * 1e6
 let iq_ua = iq * 1e6
 let sleep_na = sleep * 1e9
 let clamp_off_ns = (t_clamp - t_en) * 1e9
-print band_low_mv band_high_mv idle_low_mv idle_high_mv isrc_peak_ua isnk_peak_ua iq_ua sleep_na clamp_off_ns
+print idle_low_mv idle_high_mv isrc_peak_ua isnk_peak_ua iq_ua sleep_na clamp_off_ns
 .endc
 .end

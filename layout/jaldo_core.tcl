@@ -909,9 +909,9 @@ proc draw_jaldo_front {} {
     set buffer {
         {C6 {mim 20 EF} {} 1.5}
         {M1 {nfet_01v8 M1 2 0.15 1 {VSS ENX} EN} {{pfet_01v8 M2 4 0.35 1 {VIN ENX} EN}}}
-        {M7 {nfet_01v8 M7 0.5 20 1 {VSS EF} ENX} {{pfet_01v8 M6 2 0.15 1 {VIN EF} ENX}}}
+        {M7 {nfet_01v8 M7 0.5 20 1 {VSS EF} ENX} {{pfet_01v8 M6 4 0.35 1 {VIN EF} ENX}}}
         {M8 {nfet_01v8 M8 2 0.15 1 {VSS ENB_I} EF} {{pfet_01v8 M9 4 0.35 1 {VIN ENB_I} EF}}}
-        {M3 {nfet_01v8 M3 2 0.15 1 {VSS EN_I} ENB_I} {{pfet_01v8 M4 4 0.15 1 {VIN EN_I} ENB_I}} 1.5}
+        {M3 {nfet_01v8 M3 2 0.15 1 {VSS EN_I} ENB_I} {{pfet_01v8 M4 4 0.35 1 {VIN EN_I} ENB_I}} 1.5}
     }
 
     # sense divider and replica

@@ -24,7 +24,7 @@ C {lab_pin.sym} -20 120 0 0 {name=p6 lab=EN}
 C {lab_pin.sym} 20 150 0 1 {name=p7 lab=ENX}
 C {lab_pin.sym} 20 120 0 1 {name=p8 lab=VIN}
 T {twice the nmos for a centred threshold; l 0.35 because at l 0.15 it leaked 150 na at ff 85 c} 60 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 240 0 0 {name=M6 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 240 0 0 {name=M6 W=4 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -32,7 +32,7 @@ C {lab_pin.sym} 20 210 0 1 {name=p9 lab=VIN}
 C {lab_pin.sym} -20 240 0 0 {name=p10 lab=ENX}
 C {lab_pin.sym} 20 270 0 1 {name=p11 lab=EF}
 C {lab_pin.sym} 20 240 0 1 {name=p12 lab=VIN}
-T {charges the filter in about 1 ns, so a rising en is never delayed} 60 190 0 0 0.2 0.2 {}
+T {charges the filter in a few ns, so a rising en is never delayed; l 0.35 for its off leakage in sleep} 60 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 360 0 0 {name=M7 W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -73,7 +73,7 @@ C {lab_pin.sym} -20 840 0 0 {name=p28 lab=ENB_I}
 C {lab_pin.sym} 20 870 0 1 {name=p29 lab=VSS}
 C {lab_pin.sym} 20 840 0 1 {name=p30 lab=VSS}
 T {same drive on en_i} 60 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=M4 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=M4 W=4 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -81,7 +81,7 @@ C {lab_pin.sym} 20 930 0 1 {name=p31 lab=VIN}
 C {lab_pin.sym} -20 960 0 0 {name=p32 lab=ENB_I}
 C {lab_pin.sym} 20 990 0 1 {name=p33 lab=EN_I}
 C {lab_pin.sym} 20 960 0 1 {name=p34 lab=VIN}
-T {same drive on en_i} 60 910 0 0 0.2 0.2 {}
+T {same drive on en_i; l 0.35 for its off leakage in sleep} 60 910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1080 0 0 {name=M5 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

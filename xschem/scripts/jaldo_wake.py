@@ -56,13 +56,13 @@ groups = [
     ("en buffer and clamp", [
         n("M1", "ENX", "EN", "VSS", 2, 0.15, 1, "drives the filter's charge device in about 1 ns"),
         p("M2", "ENX", "EN", "VIN", 4, 0.35, 1, "twice the nmos for a centred threshold; l 0.35 because at l 0.15 it leaked 150 na at ff 85 c"),
-        p("M6", "EF", "ENX", "VIN", 2, 0.15, 1, "charges the filter in about 1 ns, so a rising en is never delayed"),
+        p("M6", "EF", "ENX", "VIN", 4, 0.35, 1, "charges the filter in a few ns, so a rising en is never delayed; l 0.35 for its off leakage in sleep"),
         n("M7", "EF", "ENX", "VSS", 0.5, FILTER_L, 1, f"l {FILTER_L}: a few ua, so ef takes more than 100 ns to reach mid-rail at the fastest crossing"),
         mim("C6", "EF", "VSS", FILTER_SIDE, f"about {round(2 * FILTER_SIDE ** 2 / 10) * 10:.0f} ff of filter, low leakage"),
         n("M8", "ENB_I", "EF", "VSS", 2, 0.15, 1, "drives 0.3 pf of power-down gates in about 1 ns"),
         p("M9", "ENB_I", "EF", "VIN", 4, 0.35, 1, "twice the nmos; l 0.35 for its off leakage in regulation, as m2"),
         n("M3", "EN_I", "ENB_I", "VSS", 2, 0.15, 1, "same drive on en_i"),
-        p("M4", "EN_I", "ENB_I", "VIN", 4, 0.15, 1, "same drive on en_i"),
+        p("M4", "EN_I", "ENB_I", "VIN", 4, 0.35, 1, "same drive on en_i; l 0.35 for its off leakage in sleep"),
         n("M5", "VG", "ENB_I", "VSS", 2, 0.5, 1, "empties 12 pf at vg in a few ns; l 0.5 for leakage at 1.98 v"),
     ]),
     ("booster input", [
