@@ -389,12 +389,12 @@ proc draw_jaldo_boost {} {
         M14 {pfet_01v8_lvt 1 8 1 DB DB VIN {bridge nodrop}}
         M15 {pfet_01v8_lvt 1 8 1 DI DA VIN {}}
         M20 {pfet_01v8_lvt 1 8 1 XS DB VIN {}}
-        M22 {pfet_01v8_lvt 1.19 8 1 XK DB VIN {}}
+        M22 {pfet_01v8_lvt 1.38 8 1 XK DB VIN {}}
         M39 {pfet_01v8_lvt 0.42 12 1 CN DB VIN {}}
         M35 {pfet_01v8_lvt 1 20 1 YS DB VIN {}}
         NM  {nfet_01v8 1 8 1 VSS VSS VSS dummy}
         M16 {nfet_01v8 1 8 1 DI DI VSS bridge}
-        M21 {nfet_01v8 1.18 8 1 XS DI VSS {}}
+        M21 {nfet_01v8 1.30 8 1 XS DI VSS {}}
         M23 {nfet_01v8 1 8 1 XK DI VSS {}}
         M45 {nfet_01v8 1 20 1 YK DI VSS {}}
         M49 {nfet_01v8 0.42 12 1 PN DI VSS {}}

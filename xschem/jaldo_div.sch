@@ -104,11 +104,11 @@ C {lab_pin.sym} 980 600 0 0 {name=p56 lab=EN_I}
 C {lab_pin.sym} 1020 630 0 1 {name=p57 lab=VSS}
 C {lab_pin.sym} 1020 600 0 1 {name=p58 lab=VSS}
 T {cut-off: ron about 80 ohm, below r/2000 of the lower string at every corner} 1060 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 900 0 0 {name=R19 L=33 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 900 0 0 {name=R19 L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 870 0 0 {name=p59 lab=VOUT}
 C {lab_pin.sym} 0 930 0 0 {name=p60 lab=BL}
 C {lab_pin.sym} -20 900 0 0 {name=p61 lab=VSS}
-T {minimum load: about 33 kohm, 30 ua at 1 v, keeps the follower out of deep subthreshold at 50 ua} 60 850 0 0 0.2 0.2 {}
+T {minimum load: about 25 kohm, 40 ua at 1 v, keeps the follower out of deep subthreshold at 50 ua} 60 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 900 0 0 {name=M2 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -174,7 +174,7 @@ C {lab_pin.sym} 1380 0 0 0 {name=p73 lab=DB}
 C {lab_pin.sym} 1420 30 0 1 {name=p74 lab=XS}
 C {lab_pin.sym} 1420 0 0 1 {name=p75 lab=VIN}
 T {vref-side current} 1460 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 120 0 0 {name=M21 W=1.18 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1400 120 0 0 {name=M21 W=1.3 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -182,8 +182,8 @@ C {lab_pin.sym} 1420 90 0 1 {name=p76 lab=XS}
 C {lab_pin.sym} 1380 120 0 0 {name=p77 lab=DI}
 C {lab_pin.sym} 1420 150 0 1 {name=p78 lab=VSS}
 C {lab_pin.sym} 1420 120 0 1 {name=p79 lab=VSS}
-T {1.18 x the fb-side current: 100 na at -6.3 mv, 5 ua at -13.1 mv} 1460 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 240 0 0 {name=M22 W=1.19 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {1.3 x the fb-side current: the source first passes 100 na near -12 mv, outside the 3-sigma offsets} 1460 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 240 0 0 {name=M22 W=1.38 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -191,7 +191,7 @@ C {lab_pin.sym} 1420 210 0 1 {name=p80 lab=VIN}
 C {lab_pin.sym} 1380 240 0 0 {name=p81 lab=DB}
 C {lab_pin.sym} 1420 270 0 1 {name=p82 lab=XK}
 C {lab_pin.sym} 1420 240 0 1 {name=p83 lab=VIN}
-T {1.19 x the vref-side current: 100 na at +7.6 mv, 5 ua at +13.1 mv} 1460 190 0 0 0.2 0.2 {}
+T {1.38 x the vref-side current: the sink first passes 100 na near +12 mv; body effect on the lvt side needs the larger ratio} 1460 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 360 0 0 {name=M23 W=1 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

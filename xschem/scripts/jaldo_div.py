@@ -19,8 +19,8 @@ s.res(0, 600, 'R17', 'res_high_po_0p69', UL, 'VSS', 'VSS', 'VSS', 'dummy at the 
 s.res(200, 600, 'R18', 'res_high_po_0p69', UL, 'VSS', 'VSS', 'VSS', 'dummy at the right end of the row')
 s.mos('n', 500, 600, 'M1', 'nfet_01v8', 12, 0.15, 2, 'BOT', 'EN_I', 'VSS', 'VSS',
       'cut-off: ron about 80 ohm, below r/2000 of the lower string at every corner')
-s.res(0, 900, 'R19', 'res_high_po_0p35', 33, 'VOUT', 'BL', 'VSS',
-      'minimum load: about 33 kohm, 30 ua at 1 v, keeps the follower out of deep subthreshold at 50 ua')
+s.res(0, 900, 'R19', 'res_high_po_0p35', 25, 'VOUT', 'BL', 'VSS',
+      'minimum load: about 25 kohm, 40 ua at 1 v, keeps the follower out of deep subthreshold at 50 ua')
 s.mos('n', 500, 900, 'M2', 'nfet_01v8', 2, 0.15, 1, 'BL', 'EN_I', 'VSS', 'VSS',
       'bleeder cut-off, its own switch so the string sees no shared drop')
 s.mim(900, 600, 'C1', 16, 16, 'FB', 'VOUT',

@@ -33,8 +33,8 @@ def mim(name, top, bottom, side, reason):
     return ("m", name, side, side, top, bottom, reason)
 
 
-A_SOURCE = 1.18
-A_SINK = 1.19
+A_SOURCE = 1.30
+A_SINK = 1.38
 FIRST_GAIN = 8
 SOURCE_GAIN = 12
 SINK_GAIN = 13
@@ -78,8 +78,8 @@ groups = [
     ]),
     ("dead band", [
         lvt("M20", "XS", "DB", "VIN", 1, MIRROR_L, 1, "vref-side current"),
-        n("M21", "XS", "DI", "VSS", A_SOURCE, MIRROR_L, 1, f"{A_SOURCE} x the fb-side current: 100 na at -6.3 mv, 5 ua at -13.1 mv"),
-        lvt("M22", "XK", "DB", "VIN", A_SINK, MIRROR_L, 1, f"{A_SINK} x the vref-side current: 100 na at +7.6 mv, 5 ua at +13.1 mv"),
+        n("M21", "XS", "DI", "VSS", A_SOURCE, MIRROR_L, 1, f"{A_SOURCE} x the fb-side current: the source first passes 100 na near -12 mv, outside the 3-sigma offsets"),
+        lvt("M22", "XK", "DB", "VIN", A_SINK, MIRROR_L, 1, f"{A_SINK} x the vref-side current: the sink first passes 100 na near +12 mv; body effect on the lvt side needs the larger ratio"),
         n("M23", "XK", "DI", "VSS", 1, MIRROR_L, 1, "fb-side current"),
     ]),
     ("source output", [
