@@ -30,17 +30,23 @@ clean:
 
 .PHONY: test demo
 
-test: netlists
+# python packages the scripts import, installed once per clone
+build/requirements.stamp: requirements.txt
+	@mkdir -p build
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+test: build/requirements.stamp netlists
 	python3 -m pytest -q tests
 
 DEMO_RUN := build/signoff/jaldo.sim.cycle/spec/cycle/tt_27C_1v80
 
-demo: netlists
+demo: build/requirements.stamp netlists layout
 	signoff sim signoff/jaldo.toml cycle --corner tt_27C_1v80
-	python3 scripts/plot.py cycle $(DEMO_RUN)/cycle.txt build/cycle_tt.png --title "jaldo cycle, schematic, tt 27 C 1.8 V"
+	python3 scripts/plot.py cycle $(DEMO_RUN)/cycle.txt build/cycle_tt.png --title "jaldo cycle, extracted core, tt 27 C 1.8 V"
 	@echo "plot: build/cycle_tt.png"
 
-# bias and divider schematics are typed out by their scripts
+# schematics typed out by their scripts
 TYPED := jaldo_bias jaldo_div jaldo_wake
 
 .PHONY: schematics
@@ -55,18 +61,18 @@ layout-plot: layout
 	mkdir -p doc/plots
 	python3 scripts/layout_png.py build/layout/jaldo_core.gds doc/plots/core_layout.png
 
-plots: netlists layout-plot
+plots: build/requirements.stamp netlists layout-plot
 	mkdir -p doc/plots
 	signoff sim signoff/jaldo.toml cycle --corner tt_27C_1v80 --out build/plots_cycle
 	signoff sim signoff/jaldo.toml wake --corner $(CORNERS) --out build/plots_wake
 	signoff sim signoff/jaldo.toml step --corner $(CORNERS) --out build/plots_step
-	python3 scripts/plot.py cycle build/plots_cycle/spec/cycle/tt_27C_1v80/cycle.txt doc/plots/cycle_tt.png --title "cycle, schematic, tt 27 C 1.8 V"
-	python3 scripts/plot.py wake build/plots_wake/spec/wake doc/plots/wake.png --title "wake at 1 mA from EN rising, schematic"
-	python3 scripts/plot.py step build/plots_step/spec/step doc/plots/step.png --title "load step 0.5 to 5 mA in 100 ns, schematic"
+	python3 scripts/plot.py cycle build/plots_cycle/spec/cycle/tt_27C_1v80/cycle.txt doc/plots/cycle_tt.png --title "cycle, extracted core, tt 27 C 1.8 V"
+	python3 scripts/plot.py wake build/plots_wake/spec/wake doc/plots/wake.png --title "wake at 1 mA from EN rising, extracted core"
+	python3 scripts/plot.py step build/plots_step/spec/step doc/plots/step.png --title "load step 0.5 to 5 mA in 100 ns, extracted core"
 
 # results table of the last whole signoff run, for the README and the datasheet
 .PHONY: results
-results:
+results: build/requirements.stamp
 	python3 scripts/results_table.py signoff/jaldo.toml build/signoff/jaldo/spec/values.csv
 
 # crossings of temperature and supply at every process corner, outside CI; results in build/cross/*.log
@@ -77,7 +83,7 @@ CROSS_BENCHES := wake wake_light glitch step start bias boost ea cycle line iq p
 PASSIVE_BENCHES := bias ea pass_iv div boost glitch wake wake_light step
 
 .PHONY: crossings
-crossings: netlists
+crossings: netlists layout
 	mkdir -p build/cross
 	for bench in $(CROSS_BENCHES); do \
 	  signoff sim signoff/jaldo.toml $$bench --corner $(CORNERS) --at temp=-20,85 --at vdd=1.62,1.98 \

@@ -8,7 +8,9 @@ charge pump, and the follower's output pole stays high enough that 100 pF of MIM
 capacitance. A wake block clamps the gate in sleep and pre-charges it on enable, so the output is back in
 regulation within about a microsecond.
 
-Every figure in this datasheet is from the schematic with estimated wire loads. No block has been laid out yet.
+The amplifier, the wake block and the pass array are drawn, and every figure in this datasheet is from their
+extracted netlists (capacitance only) with the reference, divider and output capacitor as schematics and estimated
+wire loads between the blocks, unless a table says otherwise.
 
 Pins
 ----
@@ -40,19 +42,22 @@ Operation
 
 In regulation the amplifier compares FB, half of VOUT from a res_high_po divider, with VREF and drives VG. The
 dominant pole is at VG, and the second is at VOUT at gm of the pass array over 100 pF. The divider cell also
-carries a 30 uA minimum load, so the follower never runs below 80 uA.
+carries a 40 uA minimum load, so the follower never runs below 90 uA.
 
-When EN falls, the bias, amplifier, booster, divider and minimum load are cut and VG is clamped to VSS. The native
+Sleep starts only after EN has stayed low for longer than a filter time, 139 ns at the fastest corner and up to
+about 350 ns at the slowest, so a low pulse on EN of up to 100 ns leaves VOUT regulated. A rising EN acts at once.
+When sleep starts, the bias, amplifier, booster, divider and minimum load are cut and VG is clamped to VSS. The native
 array still conducts at VGS 0, so an unloaded VOUT is held by that current against the output's leakage and moves
 only slowly. Sleep current is read over the last 100 us of a 1 ms transient, from VOUT at 0 V and at 1 V.
 
-When EN rises, the clamp releases within a few ns and a pull-up charges VG to an absolute level near 1.15 V, set by
-a comparator against VREF, while the bias starts. The pre-charge ends when VG reaches the level, and the amplifier
-settles the rest.
+When EN rises, the clamp releases within about 11 ns and a pull-up charges VG while the bias starts. A native
+replica of 20 pass fingers follows VG into a 1:1 resistor divider, and the pre-charge ends when the replica's source
+reaches 2 x VREF, that is when VG reaches the level that would hold VOUT at 1.000 V at light load. The booster and
+the amplifier settle the rest, so the wake is about as fast at 50 uA as at 1 mA and does not overshoot at either.
 
 A booster in the wake block helps the amplifier when FB leaves a dead band around VREF. A small native pair
 compares FB with VREF, and mirror ratios set the band's edges, where the booster first conducts 100 nA, near
-+-7.5 mV at FB. Beyond an edge the booster sources or sinks current at VG that grows with the error, to 5.5-13 uA
++-12 mV at FB. Beyond an edge the booster sources or sinks current at VG that grows with the error, to 4.8-14 uA
 at 100 mV. A replica of one pass finger (gate VG, source VOUT) limits both outputs to about the replica's current,
 so at light load the booster can neither pull VG far below its light-load level nor lift it far above. Inside the
 band the booster is idle, so the amplifier alone sets VOUT and the phase margin.
@@ -363,13 +368,47 @@ corner. The rows that are missed are listed with their reasons in the pending li
 Plots
 -----
 
-The plots are made by ``make plots`` from the schematic at the three corners and are committed in doc/plots.
+The plots are made by ``make plots`` on the extracted core at the three corners and are committed in doc/plots.
 
 .. image:: plots/cycle_tt.png
 
 .. image:: plots/wake.png
 
 .. image:: plots/step.png
+
+Layout
+------
+
+The regulation core is drawn by ``layout/jaldo_core.tcl`` in Magic with the kit's device generators, and
+``make layout`` writes its cells and GDS into ``build/layout``. The amplifier sits above the left end of the wake
+block and the pass array at the right, joined by straps for VG, FB, VREF, VOUT, VIN and VSS. Each cell has a
+substrate guard ring on VSS, and n-wells tapped to VIN.
+
+.. image:: plots/core_layout.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Matching
+   * - jaldo_ea
+     - 130 x 68 um
+     - input pair in groups of five fingers, ABBA, with native dummies on VSS; cascodes ABBA in pairs; lvt mirror in
+       two rows, ABBAB over BAABA; tail beside its mirror diode
+   * - jaldo_wake
+     - 367 x 91 um
+     - booster pair in single fingers, ABBA five times; its mirrors with dummies; comparator pair ABBA in pairs;
+       sense divider as one serpentine placed twice
+   * - jaldo_pass
+     - 49 x 109 um
+     - ten rows of 20 fingers in two columns, VG fed at both ends of every row, no dummies
+   * - jaldo_core
+     - 424 x 163 um
+     - the three cells and their straps
+
+Every native dummy has drain, source and gate on VSS on a diffusion of its own, because a native device conducts
+at VGS 0.
 
 Blocks
 ------
@@ -386,9 +425,9 @@ Blocks
    * - jaldo_pass
      - 200 fingers of nfet_03v3_nvt, W 4000 um, L 0.6 um
    * - jaldo_div
-     - two interleaved res_high_po strings with dummies, cut-off switch, feed-forward MIM, 30 uA minimum load
+     - two interleaved res_high_po strings with dummies, cut-off switch, feed-forward MIM, 40 uA minimum load
    * - jaldo_wake
-     - EN buffer, VG clamp, VG pre-charge with its one-shot, VG booster with its dead band and its replica of a
-       pass finger (this cell also takes VOUT)
+     - EN buffer with its glitch filter, VG clamp, VG pre-charge with its replica of 20 pass fingers, comparator and
+       one-shot, VG booster with its dead band and its replica of a pass finger (this cell also takes VOUT)
    * - jaldo_cout
      - 100 pF of cap_mim_m3_1 from VOUT to VSS

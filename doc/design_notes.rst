@@ -202,7 +202,7 @@ Pre-charge level from a replica
 The pre-charge used to stop at an absolute VG of 1.15 V, which lies 0.17 V above the final VG at 50 uA at ff 85 C,
 so a wake at 50 uA peaked at 1.150 V there. The level detector now watches the source RS of a native replica of 20
 pass fingers (W 400 um, L 0.6 um) whose gate is VG. A 1:1 res_high_po divider of about 250 kOhm from RS is its only
-load, so the replica runs at about 4 uA, near half of the pass array's current density at 50 uA (80 uA with the
+load, so the replica runs at about 4 uA, near half of the pass array's current density at 50 uA (90 uA with the
 minimum load). The pre-charge stops when RS reaches 2 x VREF, that is when VG reaches the level at which the pass
 array would hold 1.000 V at a light load, less about 30 mV for the halved density. The replica's header is on only
 while pre-charging, and the divider's switch holds RS at 0 V in sleep. The comparator pair went from W 10 to W 20
@@ -248,3 +248,62 @@ Passives against transistors (``cross/passives.toml``, ss with res and cap low, 
 85 C and 1.62 and 1.98 V, schematic) left the wake rows met, the highest peak being 1.0895 V at ss, res and cap low,
 85 C and 1.62 V. There the pre-charge stops about 0.15 V below the final VG at 1 mA, and the booster and the
 amplifier carry VG about 0.1 V past it before the loop settles.
+
+Booster dead band
+-----------------
+
+The booster first passed 100 nA at -7.2 to -8.1 mV and +6.6 to +9.1 mV at FB, inside the 10-15 mV the band needs to
+clear the booster's and the amplifier's 3-sigma offsets and the systematic error. The edges are set by the ratios of
+M21 (source) and M22 (sink) to their mirror units. Three attempts were run on the schematic at the three corners:
+
+1. Both ratios at 1.30: the lower edge went to -11.7 to -12.7 mV, the upper edge to +9.9 to +10.2 mV, short at ff
+   85 C.
+2. Both ratios at 1.45: the upper edge went to +13.1 to +13.8 mV, but the lower edge to -16.2 to -18.0 mV, past
+   the window. The sink side needs the larger ratio, because the lvt mirror's body effect moves its edge less.
+3. Source at 1.30 and sink at 1.38: -11.7 to -12.7 mV and +11.7 to +12.1 mV, kept.
+
+On the extracted wake block the edges are -11.5 to -11.9 mV and +12.4 to +13.3 mV. boost_idle over 30 mismatch
+samples at each corner is at most 0.27 nA, and the cycle, wake and step figures moved by less than 0.01 mV.
+
+Core layout
+-----------
+
+``layout/jaldo_core.tcl`` draws the three cells with the kit's device generators and places them as
+``jaldo_core``. The wake block is two halves placed side by side, the enable and pre-charge half (164 x 54 um) and the
+booster (199 x 87 um), joined by short straps. The amplifier is 130 x 68 um and the pass array 49 x 109 um. The
+core passes Magic's full rules and the kit's KLayout deck, and each cell and the core match their schematics in
+LVS (929 devices in the flattened core). The failures met while drawing it:
+
+1. A guard ring alone failed Magic's LU.2 rule (diffusion more than 15 um from a substrate tap) with 178 errors in
+   the pass array, and did the same in both halves of the wake block. A tap strip runs between the pass array's
+   columns, and substrate rows run beside the booster's NMOS rows and across the enable half.
+2. LVS compares resistor lengths, and a serpentine of the generator extracts 0.36-0.70 um short at each bend, so
+   the comparator's tail first came out at 98.3 um against 100 um. The legs are drawn longer so that the sense
+   divider extracts at 135.0 um and the tail at 100.0 um.
+3. The MIM generator with two units in y places the second unit 27 um away from its bounding box. The amplifier's
+   script offsets it.
+4. The comparator's output PG carries 18 fF of risers, which delay the end of the pre-charge, so VG stops 52 mV
+   higher at tt and 62 mV higher at ff 85 C than on the schematic (1.015 V against 0.963 V at tt, 1 mA). The wake
+   rows stay met, the highest peak being 1.027 V at 50 uA.
+5. The pass array's VG wiring (541 fF) and the amplifier's (169 fF) lower the unity-gain frequency at ss -20 C from
+   0.82 to 0.73 MHz (``ea``) and slow VG at the end of the light-load ramp, so the cycle error at ff 85 C rose from
+   27.9 to 29.7 mV against 30 mV. The minimum load went from 30 to 40 uA, which gives 28.0 mV there, and ground
+   current at tt rose from 45 to 54 uA against 60 uA.
+6. The extracted booster sinks only 4.75 uA at 100 mV beyond the band at ss -20 C, where its replica limit holds,
+   so the 5 uA points of the ``boost`` bench fell outside its sweep and voided the run. The bench now prints the
+   currents at 100 mV and the 100 nA edges only.
+7. In sleep at ff 85 C the wake block drew 0.40 uA, most of it the off leakage of two PMOS devices of L 0.15 um: the
+   filter's charge device and the EN_I inverter. Both now use L 0.35 um, and the whole circuit sleeps at 0.16 uA.
+   With the charge device at W 2 um the clamp then released 18.7 ns after EN at ss -20 C against 20 ns, so it is
+   W 4 um (11.3 ns).
+
+The inter-block wire loads in ``netlist/jaldo.spice`` are estimates from the placed straps at about 0.1 fF/um, and
+everything inside the three cells comes from extraction (capacitance only).
+
+Run times on the extracted core
+-------------------------------
+
+The first whole ``signoff run signoff/jaldo.toml`` on the extracted core took 11 min 8 s on 8 cores, 500 s of it
+for the rows and 166 s for the planted fault, against about 2 min on the schematic. The longest single runs were
+``glitch`` (three regulators, up to 227 s a corner), ``cycle`` (194 s), ``step`` (55 s) and each of the 90 ``dc``
+mismatch samples (up to 39 s), with eight runs sharing the cores. Every other bench took under 20 s a run.

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan, and who worked
 concrete cases through it by reading the plan and the kit's model cards. A second review of the plan added cases S1
-and S2. Changes to the architecture made while building, R1 to R4, were worked through the same way. Cases G1 to G7
+and S2. Changes to the architecture made while building, R1 to R5, were worked through the same way. Cases G1 to G7
 come from a review of the first circuit, run on its own netlists at the three corners, and of the revised plan
 for the EN filter, the tracking pre-charge and the layout of the core.
 Each finding below was fixed in the plan or the design. The last column names the bench or test that shows the fix, and
@@ -92,12 +92,12 @@ Each finding below was fixed in the plan or the design. The last column names th
        systematic error, the amplifier's balance point can sit outside the band. The booster then overrides the
        amplifier and joins a loop compensated without it, which a DC sweep does not see.
      - high
-     - The booster's mirrors use L = 8 um, so its band centre has a sigma of about 2 mV, and it first conducts
-       100 nA at about -7.8 and +7.2 mV at FB. The dc mismatch run fails any sample in which the booster drives
-       more than 100 nA into or out of VG anywhere over line and load. The band is still narrower than the
-       offsets and systematic error added together.
-     - ``boost_idle`` (dc, 30 mismatch samples at every corner); ``boost`` prints the 100 nA and 5 uA edges.
-       The remaining width is on the pending list.
+     - The booster's mirrors use L = 8 um, so its band centre has a sigma of about 2 mV, and its edge ratios
+       (1.30 on the source side, 1.38 on the sink side) put the point where it first conducts 100 nA at about
+       -12 and +12 mV at FB. The dc mismatch run fails any sample in which the booster drives more than 100 nA
+       into or out of VG anywhere over line and load.
+     - ``boost_idle`` (dc, 30 mismatch samples at every corner); ``boost`` prints the 100 nA edges
+       (boost_band_low, boost_band_high).
    * - R1
      - A minimum load of 30 uA is added in the divider cell, cut in sleep by its own switch. At 50 uA the follower
        then carries 80 uA, so its output pole and the end of a falling ramp are less severe. The case worked
@@ -131,6 +131,15 @@ Each finding below was fixed in the plan or the design. The last column names th
        without a stronger booster.
      - ``step``, ``wake`` and ``cycle`` at every corner; the crossings of temperature and supply recorded in the
        design notes.
+   * - R5
+     - The minimum load goes from 30 to 40 uA, because the extracted core left the cycle row 0.3 mV of margin at
+       ff 85 C. The cases worked through were ground current at tt (54 uA against 60 uA, against a plan budget
+       that adds up to 63 uA at its worst) and the booster's dead band, which the extra follower current narrows
+       by less than 1 mV.
+     - medium
+     - Kept. The budget's worst case is above the limit, but the row is held at tt, where the bias and the amplifier
+       draw 6.1 and 5.5 uA instead of their 8 uA budgets.
+     - ``iq`` at tt; ``cycle`` and ``boost`` at every corner.
    * - G1
      - In regulation at 1 mA an EN low pulse of 50 ns lets the clamp empty VG within a few ns, and 1 mA
        discharges 100 pF at 10 V/us, so VOUT falls to 0.35-0.40 V at every corner.

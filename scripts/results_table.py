@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -20,6 +21,25 @@ def rows_of(config):
     for include in [text.get("include")] if text.get("include") else []:
         rows += tomllib.loads(Path(include).read_text()).get("spec", [])
     return rows + text.get("spec", [])
+
+
+def netlists(config, root=Path(".")):
+    """For each bench, 'extracted' if its deck holds a drawn cell, else 'schematic'."""
+    text = tomllib.loads(Path(config).read_text())
+    cells = text.get("library", {}).get("cells", [])
+    drawn = {cell["name"] for cell in text.get("cell", []) if cell.get("layout")}
+    found = {}
+    for bench in text.get("bench", []):
+        if "deck" not in bench:
+            continue
+        deck = (root / bench["deck"]).read_text()
+        for include in re.findall(r"^\.include\s+(\S+)", deck, re.M | re.I):
+            deck += (root / bench["deck"]).parent.joinpath(include).read_text()
+        used = {cell for cell in cells if re.search(rf"\b{cell}\b", deck)}
+        if not used:
+            raise TableError(f"{bench['deck']} holds none of the cells {', '.join(cells)}")
+        found[bench["name"]] = "extracted" if used & drawn else "schematic"
+    return found
 
 
 def read_values(path):
@@ -70,8 +90,9 @@ def verdict(row, measured):
     return "stretch, missed" if row.get("stretch") else "missed"
 
 
-def table(config, values_path):
+def table(config, values_path, root=Path(".")):
     values = read_values(values_path)
+    sources = netlists(config, root)
     lines = []
     for row in rows_of(config):
         cells = []
@@ -82,11 +103,12 @@ def table(config, values_path):
             if found:
                 measured.append(found)
         about = row.get("about", "").replace("|", "\\|")
-        lines.append([row["name"], about, limit_text(row).strip()] + cells + [verdict(row, measured)])
+        source = sources.get(row["figure"].split(".")[0], "") if measured else ""
+        lines.append([row["name"], about, limit_text(row).strip()] + cells + [source, verdict(row, measured)])
     return lines
 
 
-HEAD = ["row", "condition", "limit", "tt 27 C 1.8 V", "ss -20 C 1.62 V", "ff 85 C 1.98 V", "result"]
+HEAD = ["row", "condition", "limit", "tt 27 C 1.8 V", "ss -20 C 1.62 V", "ff 85 C 1.98 V", "netlist", "result"]
 
 
 def restructured(lines):

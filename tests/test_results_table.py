@@ -10,14 +10,14 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 
 def rows():
-    lines = results_table.table(CASES / "rows_small.toml", CASES / "values_small.csv")
+    lines = results_table.table(CASES / "rows_small.toml", CASES / "values_small.csv", CASES)
     return {line[0]: line for line in lines}
 
 
 def test_worst_of_a_max_row_is_the_largest():
     line = rows()["line_drop"]
     assert line[3:6] == ["0.55", "12.5", "0.5"]
-    assert line[6] == "missed"
+    assert line[7] == "missed"
 
 
 def test_worst_of_a_min_row_is_the_smallest_in_either_order():
@@ -29,22 +29,42 @@ def test_worst_of_a_min_row_is_the_smallest_in_either_order():
 def test_two_sided_row_shows_its_range_and_holds():
     line = rows()["vout_low"]
     assert line[3] == "0.99 to 1.008"
-    assert line[6] == "met"
+    assert line[7] == "met"
 
 
 def test_row_with_no_values_is_not_built():
-    assert rows()["model_wake"][6] == "not built"
+    assert rows()["model_wake"][7] == "not built"
 
 
 def test_garbled_value_fails():
     with pytest.raises(results_table.TableError):
-        results_table.table(CASES / "rows_small.toml", CASES / "values_garbled.csv")
+        results_table.table(CASES / "rows_small.toml", CASES / "values_garbled.csv", CASES)
 
 
 def test_missing_file_fails():
     with pytest.raises(OSError):
-        results_table.table(CASES / "rows_small.toml", CASES / "no_such_values.csv")
+        results_table.table(CASES / "rows_small.toml", CASES / "no_such_values.csv", CASES)
 
 
 def test_two_sided_row_with_one_value_shows_it_once():
     assert results_table.worst({"min": -15, "max": -10}, [-13.1]) == "-13.1"
+
+
+def test_bench_on_a_drawn_cell_is_extracted_and_one_without_is_schematic():
+    found = results_table.netlists(CASES / "benches_small.toml", CASES)
+    assert found == {"ea": "extracted", "bias": "schematic", "dc": "extracted"}
+
+
+def test_bench_with_a_missing_deck_fails(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[library]\ncells = ["jaldo_ea"]\n[[bench]]\nname = "ea"\ndeck = "benches/none.sp"\n')
+    with pytest.raises(OSError):
+        results_table.netlists(config, tmp_path)
+
+
+def test_bench_that_holds_no_cell_fails(tmp_path):
+    (tmp_path / "empty.sp").write_text("* nothing\n.end\n")
+    config = tmp_path / "config.toml"
+    config.write_text('[library]\ncells = ["jaldo_ea"]\n[[bench]]\nname = "ea"\ndeck = "empty.sp"\n')
+    with pytest.raises(results_table.TableError):
+        results_table.netlists(config, tmp_path)

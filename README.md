@@ -34,8 +34,13 @@ native NMOS source follower (nfet_03v3_nvt) driven from VIN, so its gate needs n
 | VSS | ground | |
 
 The leaf cells are xschem schematics in `xschem/`, the top level is hand SPICE in `netlist/jaldo.spice`, and the
-testbenches are ngspice decks in `benches/`. The datasheet is `doc/datasheet.rst`, the review of the plan is
-`doc/design_review.rst`, and the failures met while designing are in `doc/design_notes.rst`.
+testbenches are ngspice decks in `benches/`. The regulation core (amplifier, wake block and pass array) is drawn by
+`layout/jaldo_core.tcl`, which `make layout` runs in Magic to write the cells' .mag files and the core's GDS into
+`build/layout` (a picture is in `doc/plots/core_layout.png`). `signoff/jaldo.toml` simulates every row on the
+extracted netlists of those three cells, with the reference, divider and output capacitor as schematics, and
+`signoff/core.toml` checks DRC and LVS of the three cells and of the placed core. The datasheet is
+`doc/datasheet.rst`, the review of the plan is `doc/design_review.rst`, and the failures met while designing are in
+`doc/design_notes.rst`.
 
 ## Results
 
@@ -98,8 +103,16 @@ make demo     # the whole circuit through sleep, wake, load and sleep at typical
 make test     # the measurement scripts' tests and the schematic scripts' check
 ```
 
-The project needs `signoff`, the project's sign-off command, installed on the PATH, with ngspice, xschem and the
-SKY130 PDK under `$PDK_ROOT`. `.ci/run` installs the Python packages, builds the netlists, runs
-`signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs `make test`. Only a run
-whose last line is SIGNOFF PASS is signed off. Until then, every item that is not met or not built is listed in
-`signoff/pending` with its reason.
+Both install the Python packages of `requirements.txt` first. The project needs `signoff`, the project's sign-off
+command, installed on the PATH, with ngspice, xschem, Magic, netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`.
+`.ci/run` installs the Python packages, builds the netlists and the layout, runs `signoff run` on every
+configuration in `signoff/`, prints `signoff/pending` and runs `make test`. Only a run whose last line is
+SIGNOFF PASS is signed off. Until then, every item that is not met or not built is listed in `signoff/pending`
+with its reason.
+
+| view | where |
+|---|---|
+| schematics of the leaf cells | `xschem/*.sch` (netlists by `make netlists` in `build/xschem`) |
+| top-level netlist | `netlist/jaldo.spice`, and `netlist/jaldo_core.spice` for the placed core |
+| layout of the core | `layout/jaldo_core.tcl`, built by `make layout` into `build/layout` |
+| testbenches | `benches/*.sp` |
