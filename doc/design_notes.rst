@@ -307,3 +307,40 @@ The first whole ``signoff run signoff/jaldo.toml`` on the extracted core took 11
 for the rows and 166 s for the planted fault, against about 2 min on the schematic. The longest single runs were
 ``glitch`` (three regulators, up to 227 s a corner), ``cycle`` (194 s), ``step`` (55 s) and each of the 90 ``dc``
 mismatch samples (up to 39 s), with eight runs sharing the cores. Every other bench took under 20 s a run.
+
+Crossings on the extracted core
+-------------------------------
+
+``make crossings`` was run on the extracted core: the benches of the rows and of the blocks at every process with
+the temperature at -20 C and 85 C and VIN at 1.62 V and 1.98 V, and the shortest bench of each block, the wake,
+the step and the glitch bench with the passives against the transistors (``cross/passives.toml``: ss with res and
+cap low, ff with both high, at the same temperatures and supplies). The run took 33 minutes on 8 cores. Every
+locked row holds there except these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst crossing
+     - Figure
+     - Limit
+   * - function_all (cycle)
+     - ss, 85 C, 1.62 V
+     - 32.4 mV (30.2-32.4 mV at tt and ss, 85 C)
+     - 30 mV
+   * - undershoot
+     - ff with res and cap high, 85 C, 1.62 V
+     - 122.5 mV (120.4-122.3 mV at every process, 85 C, 1.62 V)
+     - 120 mV
+
+The cycle misses lie at the end of the light-load ramp, as on the schematic, and the three attempts recorded above
+(a minimum load of 40 uA, now the design, and two on the booster's sink) did not close them. The undershoot at
+85 C and 1.62 V is set by the follower's VGS step before any loop acts (``pass_vgs_step`` is 116.7 mV at ss 85 C
+1.62 V), and no attempt of its own has been run yet. The project's own budget rows miss there too:
+boost_band_low reaches -7.3 mV when cold at 1.98 V and boost_band_high +17.4 mV at ss 85 C, since the band scales
+with temperature; ea_unity_slow falls to 0.69 MHz at ss 85 C 1.62 V and to 0.56 MHz at ff with res and cap high,
+85 C and 1.62 V, where the wake still settles in 0.97 us; ea_gain_light is 53.4 dB at ff with res and cap high; and
+bias_current is 8.68 uA at ss with res and cap low, 85 C and 1.98 V. Ground current, a row of the typical corner
+only, reaches 54.6 uA at tt, 85 C, 1.98 V and 61.7 uA at ff 85 C 1.98 V. The highest wake peak is 1.077 V (ss with
+res and cap low, 85 C, 1.62 V) and the longest wake 1.66 us (ss, 85 C, 1.62 V). These cases are on the pending
+list.
