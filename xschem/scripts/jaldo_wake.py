@@ -25,10 +25,6 @@ def r(name, plus, minus, length, reason):
     return ("r", name, "res_high_po_0p35", length, plus, minus, "VSS", reason)
 
 
-def c(name, net, ground, value, reason):
-    return ("c", name, value, net, ground, reason)
-
-
 def mim(name, top, bottom, side, reason):
     return ("m", name, side, side, top, bottom, reason)
 
@@ -175,9 +171,7 @@ for column, (title, devices) in enumerate(groups):
             schematic.mos(item[0], x, y, *item[1:])
         elif item[0] == "r":
             schematic.res(x, y, *item[1:])
-        elif item[0] == "m":
-            schematic.mim(x, y, *item[1:])
         else:
-            schematic.wire_load(x, y, *item[1:])
+            schematic.mim(x, y, *item[1:])
 schematic.pins(ports)
 schematic.write(sys.argv[1])
