@@ -44,8 +44,9 @@ In regulation the amplifier compares FB, half of VOUT from a res_high_po divider
 dominant pole is at VG, and the second is at VOUT at gm of the pass array over 100 pF. The divider cell also
 carries a 40 uA minimum load, so the follower never runs below 90 uA.
 
-Sleep starts only after EN has stayed low for longer than a filter time, 139 ns at the fastest corner and up to
-about 350 ns at the slowest, so a low pulse on EN of up to 100 ns leaves VOUT regulated. A rising EN acts at once.
+Sleep starts only after EN has stayed low for longer than a filter time, 183 ns at ff, -20 C and 1.98 V, where
+its discharge device is strongest, and 466 ns at ss -20 C 1.62 V, so a low pulse on EN of up to 100 ns leaves VOUT
+regulated. A rising EN acts at once.
 When sleep starts, the bias, amplifier, booster, divider and minimum load are cut and VG is clamped to VSS. The native
 array still conducts at VGS 0, so an unloaded VOUT is held by that current against the output's leakage and moves
 only slowly. Sleep current is read over the last 100 us of a 1 ms transient, from VOUT at 0 V and at 1 V.
@@ -65,8 +66,8 @@ band the booster is idle, so the amplifier alone sets VOUT and the phase margin.
 Load transients outside the rows
 --------------------------------
 
-The cycle bench also shows edges that no row judges, because its error is taken 2 us after each fast edge and the
-wake row runs at 1 mA. These peaks are from the same run as the table below.
+The cycle bench also shows edges that no row judges, because its error is taken 2 us after each fast edge. These
+peaks are read from the cycle waveforms of the same run as the table below.
 
 .. list-table::
    :header-rows: 1
@@ -76,31 +77,33 @@ wake row runs at 1 mA. These peaks are from the same run as the table below.
      - ss -20 C 1.62 V
      - ff 85 C 1.98 V
    * - VOUT low after 0.5 to 5 mA
-     - 0.896 V
-     - 0.900 V
-     - 0.889 V
+     - 0.895 V
+     - 0.899 V
+     - 0.888 V
    * - VOUT high after 5 to 0.5 mA
-     - 1.109 V
+     - 1.110 V
      - 1.102 V
-     - 1.119 V
+     - 1.120 V
    * - VOUT high after 5 mA to 50 uA
-     - 1.164 V
+     - 1.163 V
      - 1.152 V
      - 1.180 V
    * - VOUT high in a wake at 50 uA
-     - 1.094 V
-     - 1.033 V
-     - 1.150 V
+     - 1.036 V
+     - 1.029 V
+     - 1.015 V
 
-A load that needs VOUT below 1.1 V at every moment must not drop from 5 mA to light load in 100 ns, and should
-draw at least 1 mA while EN rises at the fast corner.
+A load that needs VOUT below 1.1 V at every moment must not drop from 5 mA to light load in 100 ns.
 
 Characteristics
 ---------------
 
-The figures are from the schematic, from the whole signoff run that the README names, and the table is printed
-by ``scripts/results_table.py`` with ``--rst``. A row over a list of conditions shows the worst value at each
-corner. The rows that are missed are listed with their reasons in the pending list of the signoff configuration.
+The figures are from the ``.ci/run`` of commit 1a2a2fc in a clean clone with an empty HOME, the run that the
+README names, and the table is printed by ``scripts/results_table.py`` with ``--rst`` from its values. The netlist
+column says whether a row's bench holds the drawn cells (``extracted``: the amplifier, wake block and pass array
+from their extracted layout, the reference, divider and output capacitor as schematics) or only schematic cells. A
+row over a list of conditions shows the worst value at each corner. The rows that are missed are listed with their
+reasons in the pending list of the signoff configuration.
 
 .. list-table::
    :header-rows: 1
@@ -111,104 +114,119 @@ corner. The rows that are missed are listed with their reasons in the pending li
      - tt 27 C 1.8 V
      - ss -20 C 1.62 V
      - ff 85 C 1.98 V
+     - netlist
      - result
    * - vout_low
      - VOUT, lowest over line 1.62-1.98 V and load 50 uA-5 mA, untrimmed, mean-3sigma of mismatch
      - 0.97 to 1.03 V
-     - 0.9919 to 1.008
-     - 0.9913 to 1.008
-     - 0.9925 to 1.009
+     - 0.993 to 1.007
+     - 0.9923 to 1.006
+     - 0.9936 to 1.007
+     - extracted
      - met
    * - vout_high
      - VOUT, highest over line 1.62-1.98 V and load 50 uA-5 mA, untrimmed, mean+3sigma of mismatch
      - 0.97 to 1.03 V
-     - 0.9933 to 1.01
-     - 0.9928 to 1.009
-     - 0.994 to 1.011
+     - 0.9944 to 1.008
+     - 0.9938 to 1.008
+     - 0.9951 to 1.009
+     - extracted
      - met
    * - line_drop
      - VOUT at VIN 1.8 V less VOUT at VIN 1.62 V, 5 mA load
      - <= 10 mV
-     - 0.5541
-     - 0.6396
-     - 0.5031
+     - 0.5544
+     - 0.6407
+     - 0.5036
+     - extracted
      - met
    * - ground_current
      - ground current, VIN current less load current, 50 uA load
      - <= 60 uA
-     - 45.08
+     - 53.97
      -
      -
+     - extracted
      - met
    * - sleep_current
      - VIN current in sleep, no load, 85 C, from a transient
      - <= 2 uA
-     - 0.04539
-     - 0.01016
-     - 0.3096
+     - 0.03048
+     - 0.009721
+     - 0.1647
+     - extracted
      - met
    * - undershoot
      - VOUT undershoot, load step 0.5 to 5 mA, 100 ns edge
      - <= 120 mV
-     - 103.8
-     - 98.54
-     - 112.1
+     - 105
+     - 99.47
+     - 113.6
+     - extracted
      - met
    * - undershoot_stretch
      - VOUT undershoot, load step 0.5 to 5 mA, 100 ns edge (stretch)
      - <= 90 mV
-     - 103.8
-     - 98.54
-     - 112.1
+     - 105
+     - 99.47
+     - 113.6
+     - extracted
      - stretch, missed
    * - wake_time
      - EN rising to VOUT within 1% of its final value for good, 1 mA load
      - <= 2 us
-     - 0.2781
-     - 0.6889
-     - 0.7946
+     - 0.5616
+     - 0.7535
+     - 0.5389
+     - extracted
      - met
    * - wake_overshoot
      - highest VOUT during wake-up, 1 mA load
      - <= 1.1 V
-     - 1.018
-     - 0.9994
-     - 1.068
+     - 1.005
+     - 1
+     - 1.011
+     - extracted
      - met
    * - psrr_10k
      - ripple rejection VIN to VOUT at 10 kHz, 5 mA load
      - >= 40 dB
-     - 47.94
-     - 45.46
-     - 49.21
+     - 46.96
+     - 44.76
+     - 48.14
+     - extracted
      - met
    * - psrr_1m
      - ripple rejection VIN to VOUT at 1 MHz, 5 mA load (stretch)
      - >= 20 dB
-     - 13.34
-     - 13.32
-     - 13.17
+     - 11.88
+     - 11.95
+     - 11.66
+     - extracted
      - stretch, missed
    * - function_typ
      - whole circuit, sleep-wake-load-sleep-wake cycle: worst \|VOUT - 1.000 V\| where it regulates, typical corner
      - <= 30 mV
-     - 25.25
+     - 25.61
      -
      -
+     - extracted
      - met
    * - function_all
      - whole circuit, sleep-wake-load-sleep-wake cycle: worst \|VOUT - 1.000 V\| where it regulates, every corner
      - <= 30 mV
-     - 25.25
-     - 23.18
-     - 27.68
+     - 25.61
+     - 23.6
+     - 27.97
+     - extracted
      - met
    * - phase_margin
      - phase margin of the regulation loop, at 50 uA and at 5 mA
      - >= 45 deg
-     - 67.37
-     - 71.96
-     - 63.34
+     - 69.57
+     - 73.93
+     - 65.73
+     - extracted
      - met
    * - bias_start
      - reference current within 10% of its final value, from EN rising and from a VIN ramp with EN high
@@ -216,10 +234,12 @@ corner. The rows that are missed are listed with their reasons in the pending li
      - 0.5099
      - 0.5603
      - 0.4584
+     - schematic
      - met
    * - model_wake
      - wake-up time of the real-number model against the transistors, same corner
      - <= 15 %
+     -
      -
      -
      -
@@ -230,10 +250,12 @@ corner. The rows that are missed are listed with their reasons in the pending li
      -
      -
      -
+     -
      - not built
    * - logic_bench
      - failed checks of the self-checking bench of the control logic around the model
      - <= 0
+     -
      -
      -
      -
@@ -244,10 +266,12 @@ corner. The rows that are missed are listed with their reasons in the pending li
      -
      -
      -
+     -
      - not built
    * - logic_setup
      - worst setup slack of the routed control logic, slow and fast corners, 5% derate
      - >= 0 ns
+     -
      -
      -
      -
@@ -258,10 +282,12 @@ corner. The rows that are missed are listed with their reasons in the pending li
      -
      -
      -
+     -
      - not built
    * - logic_route
      - routing and DRC violations of the routed control logic
      - <= 0
+     -
      -
      -
      -
@@ -270,50 +296,57 @@ corner. The rows that are missed are listed with their reasons in the pending li
      - amplifier dc gain, loop at 1 mA load
      - >= 54 dB
      - 57.77
-     - 55.88
-     - 57.45
+     - 55.87
+     - 57.47
+     - extracted
      - met
    * - ea_gain_light
      - amplifier dc gain, loop at 50 uA load
      - >= 54 dB
-     - 57.67
-     - 56.41
-     - 53.53
+     - 57.68
+     - 56.38
+     - 53.84
+     - extracted
      - missed
    * - ea_saturation
      - smallest VDS - VDSAT over the amplifier's devices at 1 mA load
      - >= 0 mV
-     - 73.07
-     - 56.47
-     - 91.83
+     - 73.02
+     - 56.12
+     - 92.11
+     - extracted
      - met
    * - ea_unity_slow
      - loop unity-gain frequency at 1 mA, slow corner
      - >= 0.7 MHz
      -
-     - 0.7719
+     - 0.7337
      -
+     - extracted
      - met
    * - ea_unity_fast
      - loop unity-gain frequency at 1 mA, fast corner
      - <= 1.1 MHz
      -
      -
-     - 0.8742
+     - 0.833
+     - extracted
      - met
    * - pass_vgs
      - pass array VGS at 5 mA, VSB 1 V
      - <= 0.35 V
-     - 0.1458
-     - 0.2283
-     - 0.05554
+     - 0.146
+     - 0.2289
+     - 0.05537
+     - extracted
      - met
    * - pass_vgs_step
      - pass array VGS(5 mA) - VGS(0.5 mA), VSB 1 V
      - <= 110 mV
-     - 97.88
-     - 92.4
-     - 107.2
+     - 97.8
+     - 92.31
+     - 107.1
+     - extracted
      - met
    * - bias_current
      - reference current block, all VIN current
@@ -321,6 +354,7 @@ corner. The rows that are missed are listed with their reasons in the pending li
      - 6.087
      - 5.086
      - 7.606
+     - schematic
      - met
    * - div_pole
      - divider's FB pole, at least 8 times the 1.1 MHz unity-gain frequency
@@ -328,41 +362,87 @@ corner. The rows that are missed are listed with their reasons in the pending li
      - 73.47
      - 1000
      - 26.2
+     - schematic
      - met
    * - boost_idle
      - largest booster current into or out of VG over line and load, in every mismatch sample
      - <= 100 nA
-     - 0.006775
-     - 3.097e-05
-     - 0.3756
+     - 0.01214
+     - 0.0123
+     - 0.2692
+     - extracted
      - met
    * - boost_band_low
      - booster's lower dead-band edge at FB, where it first sources 100 nA
      - -15 to -10 mV
-     - -7.751
-     - -7.691
-     - -8.111
-     - missed
+     - -11.53
+     - -11.6
+     - -11.89
+     - extracted
+     - met
    * - boost_band_high
      - booster's upper dead-band edge at FB, where it first sinks 100 nA
      - 10 to 15 mV
-     - 7.313
-     - 7.748
-     - 6.598
-     - missed
+     - 12.95
+     - 13.33
+     - 12.43
+     - extracted
+     - met
    * - wake_idle_current
      - wake block's VIN current in regulation, booster idle
      - <= 2 uA
-     - 1.32
-     - 0.9594
-     - 1.85
+     - 1.367
+     - 1.004
+     - 1.897
+     - extracted
      - met
    * - clamp_release
      - EN rising to the VG clamp's release
      - <= 20 ns
-     - 0.937
-     - 1.087
-     - 0.84
+     - 6.164
+     - 11.26
+     - 4.232
+     - extracted
+     - met
+   * - glitch_hold
+     - worst \|VOUT - 1.000 V\| through EN low pulses of 30, 60 and 100 ns in regulation, 1 mA and 5 mA
+     - <= 30 mV
+     - 6.38
+     - 3.424
+     - 8.761
+     - extracted
+     - met
+   * - glitch_sleep_vg
+     - VG from 10 us after a 30 ns EN high pulse from sleep, no load: the clamp holds it
+     - <= 20 mV
+     - 0.7504
+     - 0.6347
+     - 0.9574
+     - extracted
+     - met
+   * - glitch_sleep_current
+     - VIN current from 10 us after a 30 ns EN high pulse from sleep, no load: back in sleep
+     - <= 2 uA
+     - 0.6511
+     - 0.5737
+     - 0.9162
+     - extracted
+     - met
+   * - wake_light_time
+     - EN rising to VOUT within 1% of its final value for good, 50 uA load
+     - <= 2 us
+     - 0.2305
+     - 0.6546
+     - 0.8829
+     - extracted
+     - met
+   * - wake_light_overshoot
+     - highest VOUT during wake-up, 50 uA load
+     - <= 1.1 V
+     - 1.008
+     - 1.025
+     - 1.012
+     - extracted
      - met
 
 Plots

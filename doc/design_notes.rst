@@ -189,7 +189,10 @@ corner. EN now drives a filter node EF: a 2 um PMOS charges it within about 1 ns
 never delayed, and a 0.5/20 um NMOS discharges its 0.8 pF MIM when EN falls. ENB_I and EN_I follow EF, so sleep
 starts 139 ns after EN falls at ff -20 C 1.98 V (the fastest crossing), 198 ns at ff 85 C, 245 ns at tt and 345 ns at
 ss -20 C. ``glitch`` holds VOUT within 3.7-9.7 mV of 1.000 V through low pulses of 30, 60 and 100 ns at 1 mA and
-5 mA at the three corners, and a 30 ns high pulse from sleep returns the circuit to sleep with VG clamped.
+5 mA at the three corners, and a 30 ns high pulse from sleep returns the circuit to sleep with VG clamped. These
+figures are from the schematic. On the extracted wake block, with the charge device at W 4 um and L 0.35 um (see
+the core layout below), the filter time is 183 ns at ff -20 C 1.98 V, 262 ns at ff 85 C, 326 ns at tt 85 C and
+466 ns at ss -20 C 1.62 V.
 
 The first filter device, W 0.42 um and L 20 um, left the whole circuit without an operating point at ss -20 C:
 ngspice reported a singular matrix at that device's inner drain node. W 0.5 um with the same length converges at
