@@ -10,7 +10,7 @@ ven en_source 0 pwl(0 0 1u 0 1.001u {vdd})
 ren en_source en 1k
 
 * amplifier tail from a resistor into its own diode, about 5.5 ua at 1.8 v
-xrbias vin ib_ea vss sky130_fd_pr__res_high_po_0p35 L=70 mult=1 m=1
+xrbias vin ib_ea vss sky130_fd_pr__res_high_po_0p35 L=200 mult=1 m=1
 
 * 1:1 divider of two matched res_high_po strings, 100 pf of mim and the 40 ua minimum load
 xrtop vout fb vss sky130_fd_pr__res_high_po_0p69 L=448 mult=1 m=1

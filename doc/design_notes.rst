@@ -317,8 +317,9 @@ Crossings on the extracted core
 ``make crossings`` was run on the extracted core: the benches of the rows and of the blocks at every process with
 the temperature at -20 C and 85 C and VIN at 1.62 V and 1.98 V, and the shortest bench of each block, the wake,
 the step and the glitch bench with the passives against the transistors (``cross/passives.toml``: ss with res and
-cap low, ff with both high, at the same temperatures and supplies). The run took 33 minutes on 8 cores. Every
-locked row holds there except these:
+cap low, ff with both high, at the same temperatures and supplies). The run took 33 minutes on 8 cores. The
+crossings leave out the dc mismatch bench and the sleep bench, so vout_low, vout_high and sleep_current were not
+run there. Of the other locked rows, stretch rows aside, these miss:
 
 .. list-table::
    :header-rows: 1
