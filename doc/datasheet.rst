@@ -54,7 +54,8 @@ only slowly. Sleep current is read over the last 100 us of a 1 ms transient, fro
 When EN rises, the clamp releases within about 11 ns and a pull-up charges VG while the bias starts. A native
 replica of 20 pass fingers follows VG into a 1:1 resistor divider, and the pre-charge ends when the replica's source
 reaches 2 x VREF, that is when VG reaches the level that would hold VOUT at 1.000 V at light load. The booster and
-the amplifier settle the rest, so the wake is about as fast at 50 uA as at 1 mA and does not overshoot at either.
+the amplifier settle the rest, so the wake is about as fast at 50 uA as at 1 mA, and VOUT peaks at 1.025 V at
+most in either case at the three corners.
 
 A booster in the wake block helps the amplifier when FB leaves a dead band around VREF. A small native pair
 compares FB with VREF, and mirror ratios set the band's edges, where the booster first conducts 100 nA, near
