@@ -478,14 +478,14 @@ substrate guard ring on VSS, and n-wells tapped to VIN.
      - input pair in groups of five fingers, ABBA, with native dummies on VSS; cascodes ABBA in pairs; lvt mirror in
        two rows, ABBAB over BAABA; tail beside its mirror diode
    * - jaldo_wake
-     - 367 x 91 um
+     - 370 x 91 um
      - booster pair in single fingers, ABBA five times; its mirrors with dummies; comparator pair ABBA in pairs;
        sense divider as one serpentine placed twice
    * - jaldo_pass
      - 49 x 109 um
      - ten rows of 20 fingers in two columns, VG fed at both ends of every row, no dummies
    * - jaldo_core
-     - 424 x 163 um
+     - 434 x 163 um, pins included
      - the three cells and their straps
 
 Every native dummy has drain, source and gate on VSS on a diffusion of its own, because a native device conducts

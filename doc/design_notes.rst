@@ -273,7 +273,7 @@ Core layout
 
 ``layout/jaldo_core.tcl`` draws the three cells with the kit's device generators and places them as
 ``jaldo_core``. The wake block is two halves placed side by side, the enable and pre-charge half (164 x 54 um) and the
-booster (199 x 87 um), joined by short straps. The amplifier is 130 x 68 um and the pass array 49 x 109 um. The
+booster (199 x 87 um), joined by short straps, 370 x 91 um in all. The core is 434 x 163 um with its pins. The amplifier is 130 x 68 um and the pass array 49 x 109 um. The
 core passes Magic's full rules and the kit's KLayout deck, and each cell and the core match their schematics in
 LVS (929 devices in the flattened core). The failures met while drawing it:
 
