@@ -27,7 +27,7 @@ build/cosim/jaldo_ctrl_cosim.vvp: tb/jaldo_ctrl_cosim.sv rtl/jaldo_ctrl.sv
 
 netlists: $(NETLISTS)
 
-build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM) -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }

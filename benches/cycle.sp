@@ -1,8 +1,9 @@
 * jaldo whole-circuit cycle: sleep, wake, load steps and ramps, sleep, wake at light load
 
 .include ../netlist/jaldo.spice
+.include pins.sp
 
-xdut vin vout vref en vss jaldo
+xdut vin vout vref en vss range trim4 trim3 trim2 trim1 trim0 jaldo
 
 vvin vin 0 {vdd}
 vvss vss 0 0

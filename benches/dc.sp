@@ -7,7 +7,8 @@ vboost vg_wake vg 0
 xbias vin vss en_i enb_i ib_ea jaldo_bias
 xea vin vss vref fb vg ib_ea jaldo_ea
 xpass vin vg vout vss jaldo_pass
-xdiv vout fb vss en_i jaldo_div
+xdiv vin vout fb vss en_i range trim4 trim3 trim2 trim1 trim0 jaldo_div
+.include pins.sp
 xcout vout vss jaldo_cout
 cvg vg vss 30f
 cfb fb vss 30f

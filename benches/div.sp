@@ -1,6 +1,8 @@
 * jaldo_div ratio, current, fb pole and sleep leakage
 
-xdiv vout fb vss en jaldo_div
+xdiv vin vout fb vss en range trim4 trim3 trim2 trim1 trim0 jaldo_div
+.include pins.sp
+vvin vin 0 {vdd}
 vvout vout 0 dc 1.0 ac 1
 vvss vss 0 0
 ven ens 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)

@@ -1,10 +1,11 @@
 * jaldo short en pulses: low pulses in regulation at 1 ma and 5 ma, a high pulse from sleep
 
 .include ../netlist/jaldo.spice
+.include pins.sp
 
-xlight vin vout_light vref en_run vss jaldo
-xheavy vin vout_heavy vref en_run vss jaldo
-xsleep vin_sleep vout_sleep vref en_sleep vss jaldo
+xlight vin vout_light vref en_run vss range trim4 trim3 trim2 trim1 trim0 jaldo
+xheavy vin vout_heavy vref en_run vss range trim4 trim3 trim2 trim1 trim0 jaldo
+xsleep vin_sleep vout_sleep vref en_sleep vss range trim4 trim3 trim2 trim1 trim0 jaldo
 
 vvin vin 0 {vdd}
 vvin_sleep vin_sleep 0 {vdd}

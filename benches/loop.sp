@@ -7,7 +7,8 @@ xwake vin vss en en_i enb_i vg fb_div vref vout jaldo_wake
 xbias vin vss en_i enb_i ib_ea jaldo_bias
 xea vin vss vref fb_ea vg ib_ea jaldo_ea
 xpass vin vg vout vss jaldo_pass
-xdiv vout fb_div vss en_i jaldo_div
+xdiv vin vout fb_div vss en_i range trim4 trim3 trim2 trim1 trim0 jaldo_div
+.include pins.sp
 xcout vout vss jaldo_cout
 cvg vg vss 30f
 cfb fb_ea vss 30f

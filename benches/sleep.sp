@@ -1,13 +1,15 @@
 * jaldo supply current in sleep, no load
 
 .include ../netlist/jaldo.spice
+.include pins.sp
 
 * two copies, output starting at 0 v and at 1 v
-xcold vin_cold vout_cold vref en vss jaldo
-xwarm vin_warm vout_warm vref en vss jaldo
+xcold vin_cold vout_cold vref en vss range trim4 trim3 trim2 trim1 trim0 jaldo
+xwarm vin_warm vout_warm vref en vss range trim4 trim3 trim2 trim1 trim0 jaldo
 
 vcold vin_cold 0 {vdd}
 vwarm vin_warm 0 {vdd}
+vpins vin 0 {vdd}
 vvss vss 0 0
 vref vref_source 0 0.5
 rref vref_source vref 10k

@@ -1,8 +1,9 @@
 * jaldo wake-up from enable at 50 ua
 
 .include ../netlist/jaldo.spice
+.include pins.sp
 
-xdut vin vout vref en vss jaldo
+xdut vin vout vref en vss range trim4 trim3 trim2 trim1 trim0 jaldo
 
 vvin vin 0 {vdd}
 vvss vss 0 0

@@ -1,6 +1,6 @@
 * jaldo, capless native-follower low-dropout regulator
 
-.subckt jaldo VIN VOUT VREF EN VSS
+.subckt jaldo VIN VOUT VREF EN VSS RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
 * power-down and fast wake
 xwake VIN VSS EN en_i enb_i vg fb VREF VOUT jaldo_wake
@@ -11,7 +11,7 @@ xea VIN VSS VREF fb vg ib_ea jaldo_ea
 
 * pass array, divider and output capacitor
 xpass VIN vg VOUT VSS jaldo_pass
-xdiv VOUT fb VSS en_i jaldo_div
+xdiv VIN VOUT fb VSS en_i RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 jaldo_div
 xcout VOUT VSS jaldo_cout
 
 * wire loads of the straps between the blocks, from the placed core at about 0.1 ff/um

@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 MODEL = ROOT / "model"
 TOP_LEVEL = ROOT / "netlist" / "jaldo.spice"
+PINS = ROOT / "benches" / "pins.sp"
 
 # decks in the order the parameters need them, and whether each holds the top level
 BLOCK_RUNS = [("pass", False), ("cout", False), ("loop", False), ("bias", False), ("wake", False), ("boost", False),
@@ -67,6 +68,8 @@ def run_deck(name, folder, header, netlist, top_level, parameters=None):
     deck = [lines[0], f".include {header}", f".include {netlist}"]
     if top_level:
         deck.append(f".include {TOP_LEVEL}")
+    if "trim4" in "\n".join(lines):
+        deck.append(f".include {PINS}")
     for key, value in (parameters or {}).items():
         deck.append(f".param {key}={value:.9g}")
     deck += lines[1:]

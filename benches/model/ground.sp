@@ -1,11 +1,12 @@
 * jaldo ground current for the model at 50 ua and 5 ma, from a transient
 
-xlight vin_light vout_light vref en vss jaldo
-xheavy vin_heavy vout_heavy vref en vss jaldo
+xlight vin_light vout_light vref en vss range trim4 trim3 trim2 trim1 trim0 jaldo
+xheavy vin_heavy vout_heavy vref en vss range trim4 trim3 trim2 trim1 trim0 jaldo
 
 vlight vin_light 0 {vdd}
 vheavy vin_heavy 0 {vdd}
 vvss vss 0 0
+vpins vin 0 {vdd}
 vref vref_source 0 0.5
 rref vref_source vref 10k
 ven en_source 0 pwl(0 0 1u 0 1.001u {vdd})

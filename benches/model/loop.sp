@@ -3,7 +3,7 @@
 xea vin vss vref fb vg ib jaldo_ea
 xbias vin vss en_i enb_i ib jaldo_bias
 xpass vinpass vg vout vss jaldo_pass
-xdiv vout fbdiv vss en_i jaldo_div
+xdiv vin vout fbdiv vss en_i range trim4 trim3 trim2 trim1 trim0 jaldo_div
 xcout vout vss jaldo_cout
 
 vvin vin 0 {vdd} ac 0

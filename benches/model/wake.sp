@@ -4,7 +4,7 @@ xwake vin vss en en_i enb_i vg fb vref vout jaldo_wake
 xea vin vss vref fb vg ib jaldo_ea
 xbias vin vss en_i enb_i ib jaldo_bias
 xpass vin vg vout vss jaldo_pass
-xdiv vout fbdiv vss en_i jaldo_div
+xdiv vin vout fbdiv vss en_i range trim4 trim3 trim2 trim1 trim0 jaldo_div
 xcout vout vss jaldo_cout
 
 vvin vin 0 {vdd}

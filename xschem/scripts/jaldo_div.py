@@ -5,26 +5,113 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from schematic import Schematic  # noqa: E402
 
 s = Schematic(__file__)
-UL = 56
-top = ['VOUT'] + [f'T{k}' for k in range(1, 8)] + ['FB']
-bot = ['FB'] + [f'B{k}' for k in range(1, 8)] + ['BOT']
-for k in range(8):
-    why = ('8 units of 0.69 x 56 um a string: 310 um2 for 0.27 % ratio at 3 sigma, 2.3 ua at 1 v'
-           if k == 0 else 'same unit as r1, interleaved with the lower string')
-    s.res(200 * k, 0, f'R{k + 1}', 'res_high_po_0p69', UL, top[k], top[k + 1], 'VSS', why)
-for k in range(8):
-    why = 'same unit as r1' if k else 'lower string, same unit as r1'
-    s.res(200 * k, 300, f'R{k + 9}', 'res_high_po_0p69', UL, bot[k], bot[k + 1], 'VSS', why)
-s.res(0, 600, 'R17', 'res_high_po_0p69', UL, 'VSS', 'VSS', 'VSS', 'dummy at the left end of the row')
-s.res(200, 600, 'R18', 'res_high_po_0p69', UL, 'VSS', 'VSS', 'VSS', 'dummy at the right end of the row')
-s.mos('n', 500, 600, 'M1', 'nfet_01v8', 12, 0.15, 2, 'BOT', 'EN_I', 'VSS', 'VSS',
-      'cut-off: ron about 80 ohm, below r/2000 of the lower string at every corner')
-s.res(0, 900, 'R19', 'res_high_po_0p35', 25, 'VOUT', 'BL', 'VSS',
-      'minimum load: about 25 kohm, 40 ua at 1 v, keeps the follower out of deep subthreshold at 50 ua')
-s.mos('n', 500, 900, 'M2', 'nfet_01v8', 2, 0.15, 1, 'BL', 'EN_I', 'VSS', 'VSS',
-      'bleeder cut-off, its own switch so the string sees no shared drop')
-s.mim(900, 600, 'C1', 16, 16, 'FB', 'VOUT',
-      'feed-forward: ct x rt = (cfb + c_load) x rb, bottom plate on vout')
-s.wire_load(1200, 600, 'C2', '20f', 'FB', 'VSS', 'wire load, fb strap inside the divider')
-s.pins([('iopin', 'VOUT'), ('opin', 'FB'), ('iopin', 'VSS'), ('ipin', 'EN_I')])
+UNIT = ('res_high_po_1p41', 2)
+
+# string units, bottom to top
+BOTTOM, MIDDLE, TOP, TAPS = 245, 23, 293, 32
+units = []
+
+
+def chain(nets):
+    for lower, upper in zip(nets, nets[1:]):
+        units.append((upper, lower))
+
+
+low = ['BOT'] + [f'L{k}' for k in range(1, BOTTOM)] + ['A0']
+chain(low)
+for k in range(TAPS - 1):
+    for copy in range(2):
+        units.append((f'AM{k}', f'A{k}'))
+    for copy in range(3):
+        units.append((f'A{k + 1}', f'AM{k}'))
+chain([f'A{TAPS - 1}'] + [f'M{k}' for k in range(1, MIDDLE)] + ['B0'])
+chain([f'B{k}' for k in range(TAPS)])
+chain([f'B{TAPS - 1}'] + [f'U{k}' for k in range(1, TOP)] + ['VOUT'])
+
+PER_ROW = 40
+for index, (plus, minus) in enumerate(units):
+    if index == 0:
+        why = ('unit 1.41 x 2 um, about 740 ohm: 618 units in series give 2.2 ua at 1 v and an lsb of 0.324 % '
+               'at the 1.000 v tap; every unit the same so the ratio holds over temperature')
+    elif minus.startswith('A') and not minus.startswith('AM') and plus.startswith('AM'):
+        why = 'pair of the 1.2 v window: a pair and a triple make 5/6 unit a step, 0.324 % at the 5/12 tap'
+    elif plus.startswith('A') and minus.startswith('AM'):
+        why = 'triple of the 1.2 v window'
+    else:
+        why = 'string unit'
+    s.res(200 * (index % PER_ROW), 300 * (index // PER_ROW), f'R{index + 1}', UNIT[0], UNIT[1], plus, minus,
+          'VSS', why)
+row = 300 * (len(units) // PER_ROW + 1)
+for k, side in enumerate(('left', 'right')):
+    s.res(200 * k, row, f'R{len(units) + k + 1}', UNIT[0], UNIT[1], 'VSS', 'VSS', 'VSS',
+          f'dummy at the {side} end of the string')
+s.mos('n', 500, row, 'M1', 'nfet_01v8', 12, 0.15, 2, 'BOT', 'EN_I', 'VSS', 'VSS',
+      'cut-off: ron about 80 ohm, under 2e-4 of the string at every corner')
+s.mim(900, row, 'C1', 32, 32, 'FB', 'VOUT',
+      'feed-forward, 2 pf: with c3 a capacitive divider that outweighs the string\'s 1.1 pf spread along it')
+s.mim(1100, row, 'C3', 27, 27, 'FB', 'VSS',
+      'c3 + amplifier and booster inputs = c1, the 1/2 ratio; a lead at the 5/12 tap')
+s.wire_load(1300, row, 'C2', '20f', 'FB', 'VSS', 'wire load, fb strap inside the divider')
+
+# input buffers on vin
+row += 300
+INPUTS = ['RANGE', 'TRIM4', 'TRIM3', 'TRIM2', 'TRIM1', 'TRIM0']
+for k, pin in enumerate(INPUTS):
+    x = 300 * k
+    why = 'input buffer, minimum size: a static level' if k == 0 else 'input buffer'
+    s.mos('p', x, row, f'MP{2 * k + 1}', 'pfet_01v8', 0.42, 0.35, 1, f'{pin}_B', pin, 'VIN', 'VIN', why)
+    s.mos('n', x, row + 150, f'MN{2 * k + 1}', 'nfet_01v8', 0.42, 0.35, 1, f'{pin}_B', pin, 'VSS', 'VSS', why)
+    s.mos('p', x, row + 300, f'MP{2 * k + 2}', 'pfet_01v8', 0.42, 0.35, 1, f'{pin}_I', f'{pin}_B', 'VIN', 'VIN',
+          'true phase for the selector')
+    s.mos('n', x, row + 450, f'MN{2 * k + 2}', 'nfet_01v8', 0.42, 0.35, 1, f'{pin}_I', f'{pin}_B', 'VSS', 'VSS',
+          'true phase for the selector')
+
+# tap selector: a binary tree of transmission gates a window, then the range switch
+# tap k of a window sits at code 15 - k, so its address is TRIM4 and the other four bits inverted
+ADDRESS = [('TRIM0_B', 'TRIM0_I'), ('TRIM1_B', 'TRIM1_I'), ('TRIM2_B', 'TRIM2_I'), ('TRIM3_B', 'TRIM3_I'),
+           ('TRIM4_I', 'TRIM4_B')]
+gates = 0
+
+
+def tgate(x, y, a, b, on, off, why):
+    global gates
+    gates += 1
+    s.mos('n', x, y, f'MSN{gates}', 'nfet_01v8', 1, 0.15, 1, a, on, b, 'VSS', why)
+    s.mos('p', x, y + 150, f'MSP{gates}', 'pfet_01v8', 1, 0.15, 1, b, off, a, 'VIN', why)
+
+
+row += 750
+for window, (taps, tree) in enumerate((('B', 'SB'), ('A', 'SA'))):
+    nets = [f'{taps}{k}' for k in range(TAPS)]
+    for level, (high, low) in enumerate(ADDRESS):
+        outputs = [f'{tree}{level}_{k}' for k in range(len(nets) // 2)] if len(nets) > 2 else [f'FB{window + 1}']
+        for k, out in enumerate(outputs):
+            x = 200 * (2 * k) * 2 ** level
+            first = window == 0 and level == 0 and k == 0
+            why = ('selector, w 1 um: under 3 kohm at fb, against 114 kohm of string; only gate current flows'
+                   if first else 'selector')
+            tgate(x, row, nets[2 * k], out, low, high, why)
+            tgate(x + 200, row, nets[2 * k + 1], out, high, low, 'selector')
+        nets = outputs
+        row += 300
+tgate(0, row, 'FB1', 'FB', 'RANGE_B', 'RANGE_I', 'range switch, same as the selector')
+tgate(200, row, 'FB2', 'FB', 'RANGE_I', 'RANGE_B', 'range switch')
+
+# minimum load, the same current in both ranges
+row += 300
+s.res(0, row, f'R{len(units) + 3}', 'res_high_po_0p35', 25, 'VOUT', 'BL1', 'VSS',
+      'minimum load at 1.000 v: about 25 kohm, 40 ua, keeps the follower out of deep subthreshold at 50 ua')
+s.mos('n', 500, row, 'M2', 'nfet_01v8', 4, 0.15, 1, 'BL1', 'RANGE_B', 'BS1', 'VSS',
+      'range switch of the load, ron about 200 ohm')
+s.mos('n', 800, row, 'M3', 'nfet_01v8', 4, 0.15, 1, 'BS1', 'EN_I', 'VSS', 'VSS',
+      'load cut-off, its own switch so the string sees no shared drop')
+row += 300
+s.res(0, row, f'R{len(units) + 4}', 'res_high_po_0p35', 30.3, 'VOUT', 'BL2', 'VSS',
+      'minimum load at 1.200 v: 20 % longer, the same 40 ua')
+s.mos('n', 500, row, 'M4', 'nfet_01v8', 4, 0.15, 1, 'BL2', 'RANGE_I', 'BS2', 'VSS', 'as m2')
+s.mos('n', 800, row, 'M5', 'nfet_01v8', 4, 0.15, 1, 'BS2', 'EN_I', 'VSS', 'VSS', 'as m3')
+
+s.pins([('iopin', 'VIN'), ('iopin', 'VOUT'), ('opin', 'FB'), ('iopin', 'VSS'), ('ipin', 'EN_I'),
+        ('ipin', 'RANGE'), ('ipin', 'TRIM4'), ('ipin', 'TRIM3'), ('ipin', 'TRIM2'), ('ipin', 'TRIM1'),
+        ('ipin', 'TRIM0')])
 s.write(sys.argv[1])
