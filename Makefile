@@ -37,10 +37,18 @@ clean:
 
 .PHONY: test demo
 
-# python packages the scripts import, installed once per clone
+# python packages in a virtual environment under build, since a distribution's python may refuse pip; its bin
+# goes first on PATH, so the benches' scripts run on it too
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: venv
+venv: build/requirements.stamp
+
 build/requirements.stamp: requirements.txt
 	@mkdir -p build
-	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	test -x $(VENV)/bin/python3 || python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
 test: build/requirements.stamp netlists
