@@ -8,8 +8,9 @@ vvss vss 0 0
 ven ens 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 ren ens en 1k
 
-* amplifier gate and booster input with wire
-cfb fb vss 0.5p
+* amplifier and booster inputs with wire: 0.31-0.33 pf from 0.5 to 1.5 mhz at tt, in a small-signal run of the two
+* blocks with fb driven
+cfb fb vss 0.33p
 
 .control
 set num_threads=1

@@ -5,40 +5,43 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from schematic import Schematic  # noqa: E402
 
 s = Schematic(__file__)
-UNIT = ('res_high_po_1p41', 2)
-
-# string units, bottom to top
-BOTTOM, MIDDLE, TOP, TAPS = 245, 23, 293, 32
+UNIT = ('res_high_po_0p35', 7)
+TAPS = 32
 units = []
 
 
-def chain(nets):
+def chain(nets, why):
     for lower, upper in zip(nets, nets[1:]):
-        units.append((upper, lower))
+        units.append((upper, lower, why))
 
 
-low = ['BOT'] + [f'L{k}' for k in range(1, BOTTOM)] + ['A0']
-chain(low)
-for k in range(TAPS - 1):
-    for copy in range(2):
-        units.append((f'AM{k}', f'A{k}'))
-    for copy in range(3):
-        units.append((f'A{k + 1}', f'AM{k}'))
-chain([f'A{TAPS - 1}'] + [f'M{k}' for k in range(1, MIDDLE)] + ['B0'])
-chain([f'B{k}' for k in range(TAPS)])
-chain([f'B{TAPS - 1}'] + [f'U{k}' for k in range(1, TOP)] + ['VOUT'])
+def parallel(lower, upper, count, why):
+    for copy in range(count):
+        units.append((upper, lower, why))
 
-PER_ROW = 40
-for index, (plus, minus) in enumerate(units):
+
+# coarse string, bottom to top, in units of one resistor: 21.5 below the 1.2 v window, 2 between the windows,
+# 25.75 above the 1.000 v window
+chain(['BOT'] + [f'L{k}' for k in range(1, 22)], 'coarse unit')
+parallel('L21', 'A0', 2, 'half unit: a pair, for the 5/12 tap at code 0')
+
+# each window is a tapped sub-string of 31 units across a shunt, so one tap is a fraction of a unit
+chain([f'A{k}' for k in range(TAPS)], 'window sub-string unit, 1.2 v range')
+chain(['A0', 'X1', 'X2'], 'shunt of the 1.2 v window: 2.5 units against 31, a step of 0.075 unit')
+parallel('X2', f'A{TAPS - 1}', 2, 'half unit of the shunt')
+chain([f'A{TAPS - 1}', 'M1', 'B0'], 'coarse unit')
+chain([f'B{k}' for k in range(TAPS)], 'window sub-string unit, 1.000 v range')
+chain(['B0', 'Y1', 'Y2', f'B{TAPS - 1}'], 'shunt of the 1.000 v window: 3 units against 31, a step of 0.088 unit')
+parallel(f'B{TAPS - 1}', 'U1', 2, 'half unit: a pair, for the 1/2 tap at code 0')
+parallel('U1', 'U2', 4, 'quarter unit: a quad, for the 1/2 tap at code 0')
+chain(['U2'] + [f'U{k}' for k in range(3, 27)] + ['VOUT'], 'coarse unit')
+
+PER_ROW = 32
+for index, (plus, minus, why) in enumerate(units):
     if index == 0:
-        why = ('unit 1.41 x 2 um, about 740 ohm: 618 units in series give 2.2 ua at 1 v and an lsb of 0.324 % '
-               'at the 1.000 v tap; every unit the same so the ratio holds over temperature')
-    elif minus.startswith('A') and not minus.startswith('AM') and plus.startswith('AM'):
-        why = 'pair of the 1.2 v window: a pair and a triple make 5/6 unit a step, 0.324 % at the 5/12 tap'
-    elif plus.startswith('A') and minus.startswith('AM'):
-        why = 'triple of the 1.2 v window'
-    else:
-        why = 'string unit'
+        why = ('unit 0.69 x 16 um, about 8.3 kohm: 54.3 units give 2.2 ua at 1 v, a step of 0.325 % of vout in '
+               'either range and 3 sigma ratio mismatch near 0.4 %; every unit the same, so the ratio holds over '
+               'temperature')
     s.res(200 * (index % PER_ROW), 300 * (index // PER_ROW), f'R{index + 1}', UNIT[0], UNIT[1], plus, minus,
           'VSS', why)
 row = 300 * (len(units) // PER_ROW + 1)
@@ -47,11 +50,12 @@ for k, side in enumerate(('left', 'right')):
           f'dummy at the {side} end of the string')
 s.mos('n', 500, row, 'M1', 'nfet_01v8', 12, 0.15, 2, 'BOT', 'EN_I', 'VSS', 'VSS',
       'cut-off: ron about 80 ohm, under 2e-4 of the string at every corner')
-s.mim(900, row, 'C1', 32, 32, 'FB', 'VOUT',
-      'feed-forward, 2 pf: with c3 a capacitive divider that outweighs the string\'s 1.1 pf spread along it')
-s.mim(1100, row, 'C3', 27, 27, 'FB', 'VSS',
-      'c3 + amplifier and booster inputs = c1, the 1/2 ratio; a lead at the 5/12 tap')
-s.wire_load(1300, row, 'C2', '20f', 'FB', 'VSS', 'wire load, fb strap inside the divider')
+s.mim(900, row, 'C1', 16, 16, 'FB', 'VOUT',
+      'feed-forward: ct x rt = (cfb + c_load) x rb at the 1/2 tap; a mismatch leaves a slow tail in the wake')
+s.mim(1500, row, 'C3', 8, 8, 'FB', 'CR',
+      'added to fb in the 1.2 v range, so that ct/(ct + cb) follows the 5/12 tap')
+s.mos('n', 1800, row, 'M6', 'nfet_01v8', 1, 0.15, 1, 'CR', 'RANGE_I', 'VSS', 'VSS', 'switch of c3, minimum')
+s.wire_load(1200, row, 'C2', '20f', 'FB', 'VSS', 'wire load, fb strap inside the divider')
 
 # input buffers on vin
 row += 300
