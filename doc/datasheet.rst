@@ -26,13 +26,20 @@ Pins
      - 1.62-1.98 V rail, also the supply of every block
    * - VOUT
      - output
-     - 1.000 V, 50 uA to 5 mA, 100 pF on chip
+     - 1.000 V or 1.200 V, 50 uA to 5 mA, 100 pF on chip
    * - VREF
      - input
      - 0.5 V reference, up to 10 kOhm source resistance
    * - EN
      - input
      - CMOS level from VIN, high to regulate
+   * - RANGE
+     - input
+     - CMOS level from VIN, low for 1.000 V and high for 1.200 V; changed only while EN is low
+   * - TRIM4..TRIM0
+     - input
+     - CMOS levels from VIN, output trim in two's complement from -16 to +15, 0 untrimmed; changed only while EN
+       is low
    * - VSS
      - ground
      -

@@ -511,3 +511,33 @@ and its burst current rose by 0.7-0.9 uA to 101.9-102.7 uA. The transistors' wak
 0.687 us, slower at tt and ff, because the faster loop rings after the pre-charge. The model's wake equation holds
 near the design's own loop and not for one twice as fast, so model_wake fails on that copy too (48-75%), and its
 agreement is a figure of this design.
+
+Trimmed divider
+---------------
+
+The first trimmed string stepped one unit a code. Both ranges need a step of 0.30-0.35% of VOUT, and since a step
+of one unit is 1/m of the output, with m the units below the tap, the code-0 tap needs about 300 units below it at
+1/2 and 250 at 5/12. The two ranges' LSBs then differ by the ratio of the taps (1.2), wider than the 0.30-0.35%
+window allows, so the 1.200 V window stepped by a pair and a triple of units in parallel (5/6 of a unit). That
+string had 747 units of res_high_po_1p41 (l 2 um, about 740 Ohm) for 2.2 uA at 1 V. Its contact heads dominate
+both its resistance and its capacitance to the substrate, about 1.1 pF spread along 450 kOhm, and the FB pole with
+the old 0.5 pF feed-forward capacitor fell to 5.3 MHz (tt). A 2 pF capacitive divider from VOUT to FB to VSS moved
+it to 33-175 MHz, but the wake at 1 mA then took 1.44 us at tt against 0.54 us before: the capacitive ratio did not
+equal the resistive one, and the difference decayed at the divider's own time constant, about 0.4 us.
+
+A step can instead be a fraction of a unit. Each window is a sub-string of 31 units, tapped at its 32 nodes, across
+a shunt of a few units of the coarse string (3 units at 1/2, 2.5 units at 5/12), so a step is 0.088 or 0.075 of a
+unit and the whole string is 54.3 unit-equivalents with 125 units. A half and a quarter unit (a pair and a quad) set
+the code-0 taps within 0.5 mV of 1/2 and 5/12. With res_high_po_0p69 units (l 16 um) the wake still took 1.0-1.4 us
+at the three corners, because the string's spread capacitance (about 0.45 pF) lagged the pre-charge ramp by 30-40 mV
+at FB and VOUT overshot to 1.07 V. The units are now res_high_po_0p35 of l 7 um (about 8.3 kOhm), the narrowest
+device and so the least capacitance for the same resistance. Its cost is ratio mismatch: about 2.3% a unit, which
+gives about 0.3% of ratio at 1 sigma, against 0.13% for the old string.
+
+The feed-forward capacitor had been sized against 0.5 pF assumed at FB. A small-signal run of the amplifier and the
+wake block with FB driven gives 0.31-0.33 pF between 0.5 and 1.5 MHz at tt, and the wake is sharply sensitive to the
+balance: C1 of 11, 14, 16, 19 and 22 um squares gave 1.06, 1.04, 0.50, 0.99 and 1.48 us at tt, the undersized ones
+with an overshoot to 1.03-1.09 V. C1 is 16 um square (0.51 pF) and the div bench's load is 0.33 pF. At 5/12 the same
+capacitor holds FB 20% high through the ramp and the 1.200 V wake took 1.39 us at tt and ss, so a 0.13 pF capacitor
+is switched onto FB in that range. The wake at 1 mA is now 0.50, 0.73 and 0.54 us at 1.000 V and 0.86, 1.25 and
+0.70 us at 1.200 V with a 1 kOhm load (tt, ss, ff, ``signoff sim signoff/jaldo.toml wake --at range=0,1``).

@@ -7,8 +7,11 @@ and S2. Changes to the architecture made while building, R1 to R6, were worked t
 come from a review of the first circuit, run on its own netlists at the three corners, and of the revised plan
 for the EN filter, the tracking pre-charge and the layout of the core. Cases L1 to L5 come from working the power
 sequencer's sequences and the model's wake through the first cut of each, in its testbench and against the
-transistors.
-Each finding below was fixed in the plan or the design. The last column names the bench or test that shows the fix.
+transistors. Cases H1 to H14 come from a review of the drawn core, the model and the sequencer at the three corners
+as built, and of the plan for the trim, the 1.200 V range, the sleep header and the drawing of the whole IP, with
+short schematic runs of the reviewer's own.
+Each finding below was fixed in the plan or the design, or is marked as open with the work that closes it. The last
+column names the bench or test that shows the fix, or the one that will once its part is built.
 
 .. list-table::
    :header-rows: 1
@@ -242,3 +245,100 @@ Each finding below was fixed in the plan or the design. The last column names th
      - The model's wake leaves the booster out and settles from the pre-charge level at the loop's unity-gain
        frequency once the bias has started.
      - model_wake at every corner.
+   * - H1
+     - In the 1.200 V range at ss -20 C, 1.62 V and 5 mA, VG settles about 0.16 V below VIN. The amplifier's
+       output PMOS leaves saturation, the loop gain at 5 mA falls from 46.5 to 20.6 dB and the rejection at 10 kHz
+       to 22 dB, and f_u falls to 0.60-0.65 MHz with the 5/12 ratio.
+     - high
+     - Open. The range is built with the amplifier and pass array unchanged and measured. The rows that miss at the
+       low end of VIN stay pending with their figures, and the datasheet gives the supply from which the range
+       meets every row. About 0.1 V more headroom at VG is the fix, from pass fingers added by RANGE or an output
+       mirror in weak inversion.
+     - The 1.200 V rows at every corner, with ea_saturation12 and loop_gain12 at 1.62 V and 5 mA, and the
+       crossings at ss 85 C and tt -20 C (``make crossings``).
+   * - H2
+     - A single 40 uA minimum-load resistor draws 48 uA at 1.200 V, so the ground current reaches 64 uA at tt.
+     - high
+     - Two legs of the minimum load, switched by RANGE, draw the same 40 uA at either level.
+     - ground_current12 at tt; ``div`` prints the minimum load's current in each range.
+   * - H3
+     - Window units shorter than the rest of the string drift against it with temperature, because the ends of
+       res_high_po have no first-order temperature coefficient and its body has. A trim found at 27 C moves 3-4 mV
+       at -20 C and 85 C.
+     - medium
+     - Every unit of the string is one device (res_high_po_0p35, l 7 um). The windows are tapped sub-strings of
+       the same unit across shunts of whole units.
+     - trim_drift in both ranges at every corner; vout_trimmed.
+   * - H4
+     - The 1.200 V rows and a trim bench over 30 samples, two reference errors, two ranges and full sweeps would
+       take CI to 45-50 minutes.
+     - medium
+     - The trim bench searches the code in one ngspice session a sample with alterparam, on 10 fixed-seed samples,
+       and judges only the four line and load extremes. The longer sweep is ``make trim-sweep``.
+     - Each bench's time and the CI run's time in the design notes.
+   * - H5
+     - An LSB of 0.25% gives only +3.75% with 15 positive codes, short of the span that the reference's 3% and the
+       untrimmed 3-sigma error need.
+     - low
+     - LSB between 0.30% and 0.35%, span at least -4.5% to +4.5% in each range.
+     - trim_lsb, trim_steps, trim_span_low and trim_span_high in both ranges at every corner.
+   * - H6
+     - The sequencer's testbench used its own wake and off counts, so the counts that were built were never
+       simulated. With 2 wake clocks and none off it still reported no failure.
+     - high
+     - The testbench instantiates the sequencer as built and holds READY no earlier than 2 us after EN and EN low
+       no shorter than the filter's slowest sleep entry. The mixed-signal run is made at every corner.
+     - logic_bench, with the planted fault of a wake count of 2; ``cosim`` at every corner.
+   * - H7
+     - The model matched its recovery steps to their due time within 2 fs. Near 8 s of simulated time the spacing
+       of doubles is 1.8 fs, so from about burst 800 the model stayed in its settling state.
+     - medium
+     - Recovery steps are timed from the start of their own phase, and the burst record checks VOUT at the end of
+       every burst.
+     - burst_misses (0) in the model bench; a test runs the model past 10 s.
+   * - H8
+     - The sequencer's testbench read parameter files that ``make model-params`` copied even from a failed run,
+       and the model's DC output at 1 mA was shown as an agreement although it is set there.
+     - medium
+     - The parameter files say that they are generated and by what, the generator refuses a failed run, and the
+       DC output is compared at 50 uA, 5 mA and VIN 1.62 V, with 1 mA named calibration.
+     - The model bench's DC comparison; a test that ``make model-params`` refuses a failed run.
+   * - H9
+     - The pre-charge replica and the booster's limit replica sit 90-320 um from the pass array and are drawn at
+       90 degrees to it, and the pre-charge level moves one for one with a VGS difference between them.
+     - medium
+     - Open. The replicas become rows of the pass array, in its orientation and pitch, with ports of their own,
+       when the pass cell is redrawn.
+     - Will be covered by the wake and light-wake rows over mismatch on the extracted pass cell and its LVS.
+   * - H10
+     - VREF runs beside ENB_I for 125 um of met2 (12.3 fF), so an EN edge couples about 22 fC into a reference
+       with up to 10 kOhm of source resistance.
+     - low
+     - Open. A VSS shield between VREF or FB and every switching net, when the cells are redrawn.
+     - Will be covered by the extracted coupling of VREF and FB to switching nets and by the wake rows.
+   * - H11
+     - ``pip install`` into a distribution's Python is refused where it is externally managed, which stops
+       ``.ci/run`` and the README's commands.
+     - medium
+     - The Python packages are installed into a virtual environment under build, whose bin comes first on PATH.
+     - ``.ci/run``, ``make test`` and ``make demo`` run in a clean clone with the system Python first on PATH.
+   * - H12
+     - In sleep with the island attached, the clamped native array still conducts at VGS = -VOUT. At 85 C an
+       island leaking like 100 kOhm holds VOUT at 0.32-0.35 V and draws 3.3-3.7 uA from VIN.
+     - high
+     - Open. A pfet_01v8 header between VIN and the array's drains, off in sleep.
+     - Will be covered by sleep rows with the island as 10 kOhm and 100 kOhm at 85 C, and the wake rows from an
+       island at 0 V.
+   * - H13
+     - A header of about 3 Ohm at L 0.15 um leaks 47 uA at ff 85 C 1.98 V in sleep.
+     - high
+     - Open. The header at L 0.25-0.35 um, about 1 nA.
+     - Will be covered by the island sleep rows at every corner.
+   * - H14
+     - A strong driver turns the header on in a few ns and VIN draws up to 73 mA, and VG is kicked by 0.26 V
+       through the array's Cgd.
+     - medium
+     - Open. The header's drive is slowed so the inrush stays within 10 mA, and it turns on before the clamp
+       releases.
+     - Will be covered by the wake bench's peak VIN current and the header's turn-on time against the clamp
+       release, at every corner.

@@ -31,6 +31,8 @@ native NMOS source follower (nfet_03v3_nvt) driven from VIN, so its gate needs n
 | VOUT | output | 1.000 V island, 50 uA to 5 mA |
 | VREF | input | 0.5 V reference from the system |
 | EN | input | high to regulate, low to sleep |
+| RANGE | input | output level: low 1.000 V, high 1.200 V; CMOS from VIN, changed only while EN is low |
+| TRIM4..TRIM0 | input | output trim, two's complement from -16 to +15 steps of about 0.33%, 0 untrimmed; CMOS from VIN, changed only while EN is low |
 | VSS | ground | |
 
 The leaf cells are xschem schematics in `xschem/`, the top level is hand SPICE in `netlist/jaldo.spice`, and the
