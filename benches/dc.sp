@@ -27,7 +27,7 @@ ren en_source en 1k
 vload load 0 1
 bload vout vss i = v(load) * 1m * (1 - exp(-max(v(vout), 0) / 50m))
 
-.nodeset v(vg)=1.15 v(vout)=1.0 v(fb)=0.5
+.nodeset v(vg)={vout_nominal + 0.15} v(vout)={vout_nominal} v(fb)=0.5
 
 .control
 set num_threads=1

@@ -15,7 +15,7 @@ ren en_source en 1k
 vload load 0 1
 bload vout vss i = v(load) * 1m * (1 - exp(-max(v(vout), 0) / 50m))
 
-.nodeset v(xdut.vg)=1.15 v(vout)=1.0 v(xdut.fb)=0.5
+.nodeset v(xdut.vg)={vout_nominal + 0.15} v(vout)={vout_nominal} v(xdut.fb)=0.5
 
 .control
 set num_threads=1

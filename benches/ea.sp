@@ -51,7 +51,7 @@ xprobe10 c_vpb c_vpb c_vin c_vin sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1
 xprobe11 c_vcas c_vpb c_vin c_vin sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1
 xprobe12 c_vcas c_vcas c_tail 0 sky130_fd_pr__nfet_01v8 L=4 W=1.2 nf=1
 
-.nodeset v(vout)=1 v(vg)=1.15
+.nodeset v(vout)={vout_nominal} v(vg)={vout_nominal + 0.15}
 
 .control
 set num_threads=1

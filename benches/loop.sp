@@ -29,7 +29,7 @@ ven en_source 0 {vdd}
 ren en_source en 1k
 bload vout vss i = {iload} * (1 - exp(-max(v(vout), 0) / 50m))
 
-.nodeset v(vg)=1.15 v(vout)=1.0 v(fb_div)=0.5 v(fb_ea)=0.5
+.nodeset v(vg)={vout_nominal + 0.15} v(vout)={vout_nominal} v(fb_div)=0.5 v(fb_ea)=0.5
 
 .control
 set num_threads=1
@@ -47,5 +47,10 @@ meas ac a0_db find gain_db at=1k
 let pm_deg = 180 + phase_at_fu
 let fu_mhz = fu / 1e6
 print pm_deg fu_mhz a0_db
+
+* dc loop gain, at 10 hz, far below the dominant pole and far above the break's corner
+ac lin 1 10 10
+let dc_gain_db = db(-v(fb_div) / v(fb_ea))
+print dc_gain_db
 .endc
 .end

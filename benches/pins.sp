@@ -1,6 +1,7 @@
 * range and trim inputs, static cmos levels from vin
 .param range=0 trim=0
 .param code={trim < 0 ? trim + 32 : trim}
+.param vout_nominal={range ? 1.2 : 1.0}
 brange range_source 0 v = {range} * v(vin)
 btrim4 trim4_source 0 v = {floor(code / 16)} * v(vin)
 btrim3 trim3_source 0 v = {floor(code / 8) - 2 * floor(code / 16)} * v(vin)

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-TARGET_V = 1.000
+# output level of each range, by the deck parameter range
+LEVELS = {0: 1.000, 1: 1.200}
 
 
 class MeasureError(Exception):
@@ -129,7 +130,19 @@ def subtract(window, cut):
     return [piece for piece in ((start, cut[0]), (cut[1], stop)) if piece[1] > piece[0]]
 
 
-def regulation_error(time, vout, windows, target=TARGET_V):
+def output_level(environment):
+    """The output voltage of the range that signoff passes in SIGNOFF_RANGE, 1.000 V where none is given."""
+    text = environment.get("SIGNOFF_RANGE", "0")
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_RANGE is '{text}', not a number") from None
+    if value not in LEVELS:
+        raise MeasureError(f"SIGNOFF_RANGE is {text}, not one of {sorted(LEVELS)}")
+    return LEVELS[int(value)]
+
+
+def regulation_error(time, vout, windows, target=LEVELS[0]):
     if not windows:
         raise MeasureError("no regulation window")
     worst = 0.0
@@ -158,10 +171,10 @@ def step(folder):
     return {"undershoot_mv": undershoot(time, vout, edges[0][0]) * 1e3}
 
 
-def cycle(folder):
+def cycle(folder, target=LEVELS[0]):
     time, (vout, enable, load_ma) = load(Path(folder) / "cycle.txt", ["v(vout)", "v(en)", "v(load)"])
     windows = regulation_windows(time, enable, load_ma, np.max(enable))
-    return {"vout_err_mv": regulation_error(time, vout, windows) * 1e3, "windows": len(windows)}
+    return {"vout_err_mv": regulation_error(time, vout, windows, target) * 1e3, "windows": len(windows)}
 
 
 def start(folder):
@@ -180,8 +193,8 @@ def start(folder):
     return figures
 
 
-def cosim(folder):
-    """Worst |VOUT - 1.000 V| while the sequencer's READY is high, outside 2 us after each load edge."""
+def cosim(folder, target=LEVELS[0]):
+    """Worst |VOUT - target| while the sequencer's READY is high, outside 2 us after each load edge."""
     time, (vout, enable, ready, load_ma) = load(Path(folder) / "cosim.txt", ["v(vout)", "v(en)", "v(ready)", "v(load)"])
     en_rises = rising_edges(time, enable, np.max(enable) / 2)
     ready_rises = rising_edges(time, ready, 0.5)
@@ -191,11 +204,12 @@ def cosim(folder):
     if not before:
         raise MeasureError("READY rises before EN")
     windows = regulation_windows(time, ready, load_ma, 1.0, after_enable=0.0)
-    return {"vout_error_mv": regulation_error(time, vout, windows) * 1e3,
+    return {"vout_error_mv": regulation_error(time, vout, windows, target) * 1e3,
             "ready_delay_us": (ready_rises[0] - before[-1]) * 1e6, "windows": len(windows)}
 
 
 BENCHES = {"wake": wake, "step": step, "cycle": cycle, "start": start, "cosim": cosim}
+LEVELLED = {"cycle", "cosim"}
 
 
 def main(argv=None):
@@ -204,7 +218,10 @@ def main(argv=None):
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     try:
-        figures = BENCHES[args.bench](args.folder)
+        if args.bench in LEVELLED:
+            figures = BENCHES[args.bench](args.folder, output_level(os.environ))
+        else:
+            figures = BENCHES[args.bench](args.folder)
     except MeasureError as error:
         print(f"error: {args.bench}: {error}", file=sys.stderr)
         return 1

@@ -59,3 +59,29 @@ def test_ea_probes_have_the_amplifiers_sizes():
                     re.findall(r"^xprobe\d+ (?:\S+ ){4}(\S+) L=(\S+) W=(\S+) nf=(\d+)$", bench, re.M))
     assert len(devices) == 12
     assert probes == devices
+
+
+# benches on the range pins take the range's output level for nodesets and resistive loads
+
+def pinned_decks():
+    return sorted(path.name for path in (ROOT / "benches").glob("*.sp") if ".include pins.sp" in path.read_text())
+
+
+def test_the_range_level_is_defined_once():
+    assert len(re.findall(r"^\.param vout_nominal=", (ROOT / "benches" / "pins.sp").read_text(), re.M)) == 1
+    assert {"dc.sp", "ea.sp", "iq.sp", "line.sp", "loop.sp", "psrr.sp", "step.sp", "wake.sp"} <= set(pinned_decks())
+
+
+@pytest.mark.parametrize("deck", pinned_decks())
+def test_nodesets_follow_the_range(deck):
+    for line in re.findall(r"^\.nodeset .*$", (ROOT / "benches" / deck).read_text(), re.M):
+        assert "v(vout)={vout_nominal}" in line, line
+
+
+@pytest.mark.parametrize("deck", pinned_decks())
+def test_output_load_resistors_follow_the_range(deck):
+    text = (ROOT / "benches" / deck).read_text()
+    for value in re.findall(r"^r\S* vout vss (.*)$", text, re.M):
+        name = re.fullmatch(r"\{(\w+)\}", value.strip())
+        defined = name and re.search(rf"^\.param {name[1]}=\{{vout_nominal / ", text, re.M)
+        assert re.fullmatch(r"\{vout_nominal / \S+\}", value.strip()) or defined, value

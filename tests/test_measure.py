@@ -137,6 +137,39 @@ def test_worst_window_in_either_order():
     assert measure.regulation_error(time, second, windows) == pytest.approx(0.040)
 
 
+def test_cycle_error_from_the_level_of_each_range(tmp_path):
+    time, vout, enable, load = cycle_record(20 * US, 35)
+    write(tmp_path, "cycle.txt", {"time": time, "v(vout)": vout + 0.2, "v(en)": enable, "v(load)": load})
+    high = measure.cycle(tmp_path, measure.output_level({"SIGNOFF_RANGE": "1.0"}))
+    assert high["vout_err_mv"] == pytest.approx(35, abs=0.5)
+    low = measure.cycle(tmp_path, measure.output_level({}))
+    assert low["vout_err_mv"] == pytest.approx(200, abs=0.5)
+
+
+def test_cycle_at_1v0_read_against_the_high_range_misses_by_200_mv(tmp_path):
+    time, vout, enable, load = cycle_record(20 * US, 35)
+    write(tmp_path, "cycle.txt", {"time": time, "v(vout)": vout, "v(en)": enable, "v(load)": load})
+    figures = measure.cycle(tmp_path, measure.output_level({"SIGNOFF_RANGE": "1"}))
+    assert figures["vout_err_mv"] == pytest.approx(235, abs=0.5)
+
+
+@pytest.mark.parametrize("text", ["2", "-1", "0.5", "high", ""])
+def test_unknown_range_fails(text):
+    with pytest.raises(measure.MeasureError):
+        measure.output_level({"SIGNOFF_RANGE": text})
+
+
+def test_main_reads_the_range(tmp_path, monkeypatch, capsys):
+    time, vout, enable, load = cycle_record(20 * US, 35)
+    write(tmp_path, "cycle.txt", {"time": time, "v(vout)": vout + 0.2, "v(en)": enable, "v(load)": load})
+    monkeypatch.setenv("SIGNOFF_RANGE", "1.0")
+    assert measure.main(["cycle", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["vout_err_mv"]) == pytest.approx(35, abs=0.5)
+    monkeypatch.setenv("SIGNOFF_RANGE", "3")
+    assert measure.main(["cycle", str(tmp_path)]) == 1
+
+
 def test_missing_enable_edge_fails():
     time = np.linspace(0, 10 * US, 1001)
     with pytest.raises(measure.MeasureError):
