@@ -126,3 +126,26 @@ crossings: netlists layout
 	  status=$$?; [ $$status -le 1 ] || { echo "$$bench: signoff sim failed, see build/cross/passives_$$bench.log"; exit 1; }; \
 	done
 	grep -h "^row" build/cross/*.log
+	$(MAKE) --no-print-directory crossings-range
+
+# the benches of the 1.200 V rows at the same crossings with RANGE high, into build/cross/range; the dc bench runs
+# without mismatch, so its output rows are left out and its figures are read from the log
+RANGE_BENCHES := wake step line iq psrr ea
+CROSS_FLAGS ?=
+
+.PHONY: crossings-range
+crossings-range: netlists layout
+	mkdir -p build/cross/range
+	for bench in $(RANGE_BENCHES); do \
+	  signoff sim signoff/jaldo.toml $$bench --corner $(CORNERS) --at range=1 --at temp=-20,85 --at vdd=1.62,1.98 \
+	    $(CROSS_FLAGS) --out build/cross/range/$$bench > build/cross/range/$$bench.log 2>&1; \
+	  status=$$?; [ $$status -le 1 ] || { echo "$$bench: signoff sim failed, see build/cross/range/$$bench.log"; exit 1; }; \
+	done
+	signoff sim signoff/jaldo.toml loop --corner $(CORNERS) --at range=1 --at temp=-20,85 --at vdd=1.62,1.98 \
+	  --at iload=5e-05,0.005 $(CROSS_FLAGS) --out build/cross/range/loop > build/cross/range/loop.log 2>&1; \
+	  status=$$?; [ $$status -le 1 ] || { echo "loop: signoff sim failed, see build/cross/range/loop.log"; exit 1; }
+	signoff sim signoff/jaldo.toml dc --corner $(CORNERS) --at range=1 --at temp=-20,85 --samples 0 \
+	  $(CROSS_FLAGS) --out build/cross/range/dc > build/cross/range/dc.log 2>&1; \
+	  status=$$?; [ $$status -le 1 ] || { echo "dc: signoff sim failed, see build/cross/range/dc.log"; exit 1; }
+	grep -h "^row [a-z_]*12[a-z0-9_]*," build/cross/range/*.log
+	grep -h "^dc " build/cross/range/dc.log
