@@ -538,6 +538,7 @@ The feed-forward capacitor had been sized against 0.5 pF assumed at FB. A small-
 wake block with FB driven gives 0.31-0.33 pF between 0.5 and 1.5 MHz at tt, and the wake is sharply sensitive to the
 balance: C1 of 11, 14, 16, 19 and 22 um squares gave 1.06, 1.04, 0.50, 0.99 and 1.48 us at tt, the undersized ones
 with an overshoot to 1.03-1.09 V. C1 is 16 um square (0.51 pF) and the div bench's load is 0.33 pF. At 5/12 the same
-capacitor holds FB 20% high through the ramp and the 1.200 V wake took 1.39 us at tt and ss, so a 0.13 pF capacitor
-is switched onto FB in that range. The wake at 1 mA is now 0.50, 0.73 and 0.54 us at 1.000 V and 0.86, 1.25 and
-0.70 us at 1.200 V with a 1 kOhm load (tt, ss, ff, ``signoff sim signoff/jaldo.toml wake --at range=0,1``).
+capacitor holds FB 20% high through the ramp and the 1.200 V wake took 1.39 us at tt and ss, so a capacitor is
+switched onto FB in that range. With 0.13 pF the 1.200 V wake at 1 mA (1.2 kOhm) took 0.86, 1.24 and 0.70 us at tt,
+ss and ff and 1.77 us at ss 85 C 1.62 V, and with 0.24 pF, the design, 0.75, 1.11 and 0.64 us and 1.84 us there. The
+wake at 1.000 V is 0.50, 0.73 and 0.54 us (``signoff sim signoff/jaldo.toml wake --at range=0,1``).

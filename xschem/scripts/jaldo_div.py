@@ -52,8 +52,8 @@ s.mos('n', 500, row, 'M1', 'nfet_01v8', 12, 0.15, 2, 'BOT', 'EN_I', 'VSS', 'VSS'
       'cut-off: ron about 80 ohm, under 2e-4 of the string at every corner')
 s.mim(900, row, 'C1', 16, 16, 'FB', 'VOUT',
       'feed-forward: ct x rt = (cfb + c_load) x rb at the 1/2 tap; a mismatch leaves a slow tail in the wake')
-s.mim(1500, row, 'C3', 8, 8, 'FB', 'CR',
-      'added to fb in the 1.2 v range, so that ct/(ct + cb) follows the 5/12 tap')
+s.mim(1500, row, 'C3', 11, 11, 'FB', 'CR',
+      '0.24 pf added to fb in the 1.2 v range, so that ct/(ct + cb) follows the 5/12 tap')
 s.mos('n', 1800, row, 'M6', 'nfet_01v8', 1, 0.15, 1, 'CR', 'RANGE_I', 'VSS', 'VSS', 'switch of c3, minimum')
 s.wire_load(1200, row, 'C2', '20f', 'FB', 'VSS', 'wire load, fb strap inside the divider')
 
