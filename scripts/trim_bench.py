@@ -100,11 +100,6 @@ def searched_by_code(points):
     return found
 
 
-def vref_sweep():
-    low, high = (VREF * (1 + VREF_ERRORS[name]) for name in ("low", "high"))
-    return f"vref {low:.6g} {high:.6g} {high - low:.6g}"
-
-
 def saved():
     return " ".join(COLUMNS)
 
@@ -253,6 +248,8 @@ def main():
         print(f"code_range{rng}_vref_{error} = {code}")
         print(f"untrimmed_range{rng}_vref_{error}_mv = {(untrimmed - LEVELS[rng]) * 1e3:.6g}")
     for rng in ranges:
+        worst_in_range = worst_point([point for point in judged if point["range"] == rng])
+        print(f"vout_trimmed_range{rng}_mv = {error_mv(worst_in_range):.6g}")
         for vin in LINE:
             for load in LOADS_MA:
                 points = [point for point in judged if point["range"] == rng and abs(point["vin"] - vin) < 1e-6
