@@ -19,12 +19,12 @@ rcheck check 0 1k tc1=1e-3
 .control
 set num_threads=1
 save v(fb) v(vout) i(vvout) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vcheck)
-+ @r.xdiv.xr750.x0.rbody[i] @r.xdiv.xr751.x0.rbody[i]
++ @r.xdiv.xrl1.x0.rbody[i] @r.xdiv.xrl2.x0.rbody[i]
 
 op
 let ratio = v(fb) / v(vout)
 let idiv_ua = -i(vvout) * 1e6
-let minload_ua = -(@r.xdiv.xr750.x0.rbody[i] + @r.xdiv.xr751.x0.rbody[i]) * 1e6
+let minload_ua = -(@r.xdiv.xrl1.x0.rbody[i] + @r.xdiv.xrl2.x0.rbody[i]) * 1e6
 let string_ua = idiv_ua - minload_ua
 print ratio idiv_ua minload_ua string_ua
 

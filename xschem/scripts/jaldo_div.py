@@ -103,14 +103,14 @@ tgate(200, row, 'FB2', 'FB', 'RANGE_I', 'RANGE_B', 'range switch')
 
 # minimum load, the same current in both ranges
 row += 300
-s.res(0, row, f'R{len(units) + 3}', 'res_high_po_0p35', 25, 'VOUT', 'BL1', 'VSS',
+s.res(0, row, 'RL1', 'res_high_po_0p35', 25, 'VOUT', 'BL1', 'VSS',
       'minimum load at 1.000 v: about 25 kohm, 40 ua, keeps the follower out of deep subthreshold at 50 ua')
 s.mos('n', 500, row, 'M2', 'nfet_01v8', 4, 0.15, 1, 'BL1', 'RANGE_B', 'BS1', 'VSS',
       'range switch of the load, ron about 200 ohm')
 s.mos('n', 800, row, 'M3', 'nfet_01v8', 4, 0.15, 1, 'BS1', 'EN_I', 'VSS', 'VSS',
       'load cut-off, its own switch so the string sees no shared drop')
 row += 300
-s.res(0, row, f'R{len(units) + 4}', 'res_high_po_0p35', 30.3, 'VOUT', 'BL2', 'VSS',
+s.res(0, row, 'RL2', 'res_high_po_0p35', 30.3, 'VOUT', 'BL2', 'VSS',
       'minimum load at 1.200 v: 20 % longer, the same 40 ua')
 s.mos('n', 500, row, 'M4', 'nfet_01v8', 4, 0.15, 1, 'BL2', 'RANGE_I', 'BS2', 'VSS', 'as m2')
 s.mos('n', 800, row, 'M5', 'nfet_01v8', 4, 0.15, 1, 'BS2', 'EN_I', 'VSS', 'VSS', 'as m3')
