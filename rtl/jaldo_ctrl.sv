@@ -9,10 +9,14 @@ module jaldo_ctrl #(
   input  logic clk,
   input  logic rst_n,
   input  logic req,
+  input  logic range_request,
+  input  logic [4:0] trim_request,
   output logic en,
   output logic ready,
   output logic island_rst_n,
-  output logic iso
+  output logic iso,
+  output logic range,
+  output logic [4:0] trim
 );
 
   typedef enum logic [2:0] {SLEEP, WAKE, ON, DROP, OFF} state_t;
@@ -77,6 +81,18 @@ module jaldo_ctrl #(
       default:
         state_next = SLEEP;
     endcase
+  end
+
+  // range and trim change only while en is low and stays low for the next clock, so the divider never sees a new
+  // tap in regulation and every wake starts on the code that it will regulate at
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      range <= 1'b0;
+      trim <= '0;
+    end else if (!en && state_next != WAKE) begin
+      range <= range_request;
+      trim <= trim_request;
+    end
   end
 
   // outputs registered with the state, so none of them glitches

@@ -8,11 +8,14 @@ module jaldo_ctrl_reset_tb;
   logic rst_n = 1'bx;
   logic req = 1'bx;
   logic running = 1'b0;
-  logic en, ready, island_rst_n, iso;
+  logic range_request = 1'b1;
+  logic [4:0] trim_request = 5'b10101;
+  logic en, ready, island_rst_n, iso, range;
+  logic [4:0] trim;
 
   jaldo_ctrl dut (
-    .clk(clk), .rst_n(rst_n), .req(req),
-    .en(en), .ready(ready), .island_rst_n(island_rst_n), .iso(iso)
+    .clk(clk), .rst_n(rst_n), .req(req), .range_request(range_request), .trim_request(trim_request),
+    .en(en), .ready(ready), .island_rst_n(island_rst_n), .iso(iso), .range(range), .trim(trim)
   );
 
   always #(PERIOD / 2) if (running) clk = (clk === 1'b1) ? 1'b0 : 1'b1;
@@ -21,12 +24,13 @@ module jaldo_ctrl_reset_tb;
   int checks = 0;
 
   task automatic count_unknowns(input string when);
-    logic [3:0] outputs;
-    string names[4] = '{"iso", "island_rst_n", "ready", "en"};
+    logic [9:0] outputs;
+    string names[10] = '{"iso", "island_rst_n", "ready", "en", "range", "trim[0]", "trim[1]", "trim[2]", "trim[3]",
+                         "trim[4]"};
 
-    outputs = {en, ready, island_rst_n, iso};
+    outputs = {trim, range, en, ready, island_rst_n, iso};
     checks++;
-    for (int index = 0; index < 4; index++)
+    for (int index = 0; index < 10; index++)
       if (outputs[index] === 1'bx || outputs[index] === 1'bz) begin
         unknowns++;
         $display("%0.1f ns: %s is %b %s", $realtime, names[index], outputs[index], when);
