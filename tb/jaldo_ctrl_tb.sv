@@ -2,30 +2,38 @@
 
 module jaldo_ctrl_tb;
 
-  localparam int WAKE_CYCLES = 10;
-  localparam int OFF_CYCLES = 2;
   localparam real PERIOD = 250.0;
-  localparam real TARGET = 1.000;
-  localparam real BAND = 0.030;
+  localparam real BAND = 0.03;
   localparam real UNDERSHOOT = 0.120;
   localparam real SETTLE = 2000.0;
   localparam real TICK = 10.0;
 
-  // synchroniser, a full off time and the wake, with a few clocks to spare
-  localparam real REACH = (WAKE_CYCLES + OFF_CYCLES + 5) * PERIOD;
+  // limits of the circuit that the built counts must meet
+  localparam real WAKE_LIMIT = 2000.0;
+  localparam real SLEEP_ENTRY = 466.0;
+
+  // half as long again as the en filter's slowest sleep entry (ss -20 c 1.62 v), which leaves time for the
+  // vg clamp and for the filter's spread between samples
+  localparam real EN_LOW_MIN = 1.5 * SLEEP_ENTRY;
+
+  // a bench budget, not a limit: synchroniser, an off time and a wake with room to spare
+  localparam real REACH = 5000.0;
 
   logic clk = 1'b0;
   logic rst_n;
   logic req = 1'b0;
-  logic en, ready, island_rst_n, iso;
+  logic range_request = 1'b0;
+  logic [4:0] trim_request = '0;
+  logic en, ready, island_rst_n, iso, range;
+  logic [4:0] trim;
   real vin, iload, vout, iin;
 
-  jaldo_ctrl #(.WAKE_CYCLES(WAKE_CYCLES), .OFF_CYCLES(OFF_CYCLES)) dut (
-    .clk(clk), .rst_n(rst_n), .req(req),
-    .en(en), .ready(ready), .island_rst_n(island_rst_n), .iso(iso)
+  jaldo_ctrl dut (
+    .clk(clk), .rst_n(rst_n), .req(req), .range_request(range_request), .trim_request(trim_request),
+    .en(en), .ready(ready), .island_rst_n(island_rst_n), .iso(iso), .range(range), .trim(trim)
   );
 
-  jaldo_model regulator (.en(en), .vin(vin), .iload(iload), .vout(vout), .iin(iin));
+  jaldo_model regulator (.en(en), .range(range), .trim(trim), .vin(vin), .iload(iload), .vout(vout), .iin(iin));
 
   always #(PERIOD / 2) clk = ~clk;
 
@@ -66,22 +74,23 @@ module jaldo_ctrl_tb;
   // output during a load edge and after it
   task automatic check_vout;
     logic settled;
-    real error;
+    real level, error;
 
+    level = range === 1'b1 ? 1.200 : 1.000;
     settled = !edge_active && $realtime - edge_end >= SETTLE;
-    error = vout - TARGET;
+    error = vout - level;
     if (ready === 1'b1 && settled) begin
       samples++;
       if (error < 0) error = -error;
       if (error > worst_error) worst_error = error;
     end
-    if (ready === 1'b1 && !settled && TARGET - vout > worst_dip) worst_dip = TARGET - vout;
+    if (ready === 1'b1 && !settled && level - vout > worst_dip) worst_dip = level - vout;
 
     // written so that a NaN fails
-    judge(0, ready === 1'b1 && settled && !(vout >= TARGET - BAND && vout <= TARGET + BAND),
-          $sformatf("VOUT %.4f V outside 1.000 V +-30 mV with READY high", vout));
-    judge(1, ready === 1'b1 && !settled && !(vout >= TARGET - UNDERSHOOT),
-          $sformatf("VOUT %.4f V more than 120 mV low after a load edge", vout));
+    judge(0, ready === 1'b1 && settled && !(vout >= level * (1 - BAND) && vout <= level * (1 + BAND)),
+          $sformatf("VOUT %.4f V outside %.3f V +-3 %% with READY high", vout, level));
+    judge(1, ready === 1'b1 && !settled && !(vout >= level - UNDERSHOOT),
+          $sformatf("VOUT %.4f V more than 120 mV under %.3f V after a load edge", vout, level));
   endtask
 
   always @(vout or ready) check_vout();
@@ -108,19 +117,19 @@ module jaldo_ctrl_tb;
     end
   end
 
-  // off time and wake count
+  // every low en a whole sleep entry, every wake within the regulator's wake limit
   always @(posedge en) begin
     en_rise = $realtime;
-    if (en_rise - en_fall < OFF_CYCLES * PERIOD - 1)
-      fail($sformatf("EN low for %.1f ns, under %0d clocks", en_rise - en_fall, OFF_CYCLES));
+    if (en_rise - en_fall < EN_LOW_MIN)
+      fail($sformatf("EN low for %.1f ns, under %.1f ns", en_rise - en_fall, EN_LOW_MIN));
   end
 
   task automatic check_wake(input string name);
     real elapsed;
 
     elapsed = $realtime - en_rise;
-    if (en !== 1'b1 || elapsed < WAKE_CYCLES * PERIOD - PERIOD / 2 || elapsed > WAKE_CYCLES * PERIOD + PERIOD / 2)
-      fail($sformatf("%s %.1f ns after EN rose, not %0d clocks", name, elapsed, WAKE_CYCLES));
+    if (en !== 1'b1 || elapsed < WAKE_LIMIT)
+      fail($sformatf("%s %.1f ns after EN rose, under the wake limit of %.1f ns", name, elapsed, WAKE_LIMIT));
   endtask
 
   always @(posedge ready) begin
@@ -129,6 +138,24 @@ module jaldo_ctrl_tb;
   end
   always @(posedge island_rst_n) check_wake("island reset release");
   always @(negedge iso) check_wake("isolation release");
+
+  // range and trim: never changed with en high, and every wake on the code requested before it
+  real request_change = -1.0e12;
+  int code_checks = 0;
+
+  always @(range_request or trim_request) request_change = $realtime;
+
+  always @(range or trim)
+    if (en === 1'b1 && rst_n === 1'b1)
+      fail($sformatf("RANGE %b TRIM %b loaded with EN high", range, trim));
+
+  always @(posedge en)
+    if ($realtime - request_change > 2 * PERIOD) begin
+      code_checks++;
+      if (range !== range_request || trim !== trim_request)
+        fail($sformatf("EN rose on RANGE %b TRIM %b, not the requested %b %b", range, trim, range_request,
+                       trim_request));
+    end
 
   // every request held long enough reaches READY
   always #(TICK) begin
@@ -175,7 +202,7 @@ module jaldo_ctrl_tb;
 
   task automatic wait_sleep;
     while (en !== 1'b0) #(TICK);
-    #(OFF_CYCLES * PERIOD + 3 * PERIOD);
+    #(REACH);
   endtask
 
   // stimulus
@@ -206,7 +233,13 @@ module jaldo_ctrl_tb;
     load_ramp(50e-6);
     #3000;
     load_edge(0.5e-3);
+
+    // a new range and trim in regulation wait for the next sleep
+    #1000;
+    range_request = 1'b1;
+    trim_request = 5'd3;
     #3000;
+    if (range !== 1'b0 || trim !== 5'd0) fail("RANGE or TRIM followed its request in regulation");
     req = 1'b0;
     wait_sleep();
 
@@ -240,6 +273,15 @@ module jaldo_ctrl_tb;
     #3000 req = 1'b0;
     wait_sleep();
 
+    // back to the 1.000 v range, trimmed down, requested in the off time
+    #1709 req = 1'b1;
+    wait_ready(REACH);
+    #3000 req = 1'b0;
+    @(negedge en);
+    range_request = 1'b0;
+    trim_request = -5'sd2;
+    wait_sleep();
+
     // reset in the wake, request held
     #1709 req = 1'b1;
     @(posedge en);
@@ -261,6 +303,7 @@ module jaldo_ctrl_tb;
 
     if (bursts == 0) fail("READY never rose");
     if (samples == 0) fail("no VOUT sample was taken with READY high");
+    if (code_checks < 5) fail($sformatf("only %0d wakes checked for their range and trim", code_checks));
     $display("bursts = %0d", bursts);
     $display("vout_err_mv = %.3f", worst_error * 1e3);
     $display("undershoot_mv = %.3f", worst_dip * 1e3);

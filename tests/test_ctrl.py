@@ -71,8 +71,13 @@ def test_bench_passes_the_sequencer(tmp_path):
     assert bench_failures(tmp_path, RTL) == 0
 
 
+# ready_early leaves six wake clocks, 1.5 us, inside the 2 us wake limit
 MUTANTS = {
-    "ready_early": ("count_next = COUNT_BITS'(WAKE_CYCLES - 1);", "count_next = COUNT_BITS'(WAKE_CYCLES - 3);"),
+    "ready_early": ("count_next = COUNT_BITS'(WAKE_CYCLES - 1);", "count_next = COUNT_BITS'(WAKE_CYCLES - 5);"),
+    "short_wake_count": ("parameter int WAKE_CYCLES = 10,", "parameter int WAKE_CYCLES = 7,"),
+    "short_off_count": ("parameter int OFF_CYCLES = 2", "parameter int OFF_CYCLES = 1"),
+    "codes_in_regulation": ("end else if (!en && state_next != WAKE) begin", "end else begin"),
+    "codes_never_loaded": ("end else if (!en && state_next != WAKE) begin", "end else if (1'b0) begin"),
     "en_with_ready": ("if (!req_sync) state_next = DROP;",
                       "if (!req_sync) begin state_next = OFF; count_next = COUNT_BITS'(OFF_CYCLES - 1); end"),
     "no_off_time": ("state_next = OFF;", "state_next = SLEEP;"),
