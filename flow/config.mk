@@ -15,5 +15,6 @@ export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 # hold is repaired to 100 ps, not to zero, because routed parasitics can move it by some tens of ps
 export HOLD_SLACK_MARGIN = 0.1
 
-# the synthesised cells fill 60% of the core, and buffers and the clock tree bring it near 80%, which still routes clean
-export CORE_UTILIZATION = 60
+# the synthesised cells fill 50% of the core, which leaves room for the hold buffers on the range and trim requests
+# and the clock tree
+export CORE_UTILIZATION = 50

@@ -19,6 +19,10 @@ set_max_fanout 10 [current_design]
 set_input_delay 0 -clock clk [get_ports {req rst_n}]
 set_output_delay 0 -clock clk [all_outputs]
 
+# the range and trim requests come from registers of the always-on domain on the same clock, so they keep their
+# ordinary setup and hold checks
+set_input_delay 0 -clock clk [get_ports {range_request trim_request[*]}]
+
 # req arrives at any time and is synchronised by two flops. Keep its wire to the first stage short, and check no hold.
 set_max_delay 5 -ignore_clock_latency -from [get_ports req]
 set_false_path -hold -from [get_ports req]
