@@ -180,19 +180,70 @@ def start(folder):
     return figures
 
 
+# the clamp takes vg from about 1.05 v in regulation to some 45 mv within 0.1 us of the filter's expiry, then slowly
+# on to 0 v; under 100 mv the array is off at any sleep level of vout
+CLAMPED_V = 0.100
+
+
+def sleep_entries(time, enable, vg, high, clamped=CLAMPED_V):
+    """EN's low pulses after its first rise, and how many of them ended with VG never clamped."""
+    rises = rising_edges(time, enable, high / 2)
+    falls = [fall for fall in falling_edges(time, enable, high / 2) if rises and fall > rises[0]]
+    missed = 0
+    for fall in falls:
+        end = min([rise for rise in rises if rise > fall], default=None)
+        if end is None:
+            if time[-1] - fall < 1e-6:
+                raise MeasureError(f"the record ends {(time[-1] - fall) * 1e6:.3g} us after EN's last fall")
+            end = time[-1]
+        low = (time >= fall) & (time <= end)
+        if not np.any(low) or np.min(vg[low]) > clamped:
+            missed += 1
+    return len(falls), missed
+
+
+def wake_margins(time, vout, enable, ready, load_ma, high):
+    """READY's delay after EN less the output's own settling to 1% of its value for good, at each READY rise."""
+    en_rises = rising_edges(time, enable, high / 2)
+    en_falls = falling_edges(time, enable, high / 2)
+    edges = [start for start, _ in load_edges(time, load_ma)]
+    margins = []
+    for ready_rise in rising_edges(time, ready, 0.5):
+        before = [edge for edge in en_rises if edge < ready_rise]
+        if not before:
+            raise MeasureError("READY rises before EN")
+        rise = before[-1]
+        end = min([moment for moment in en_falls + edges if moment > ready_rise], default=time[-1])
+        window = (time > rise) & (time <= end)
+        if end - ready_rise < 0.5e-6:
+            raise MeasureError(f"only {(end - ready_rise) * 1e6:.3g} us of regulation after READY rises")
+        settle, _ = settle_time(time[window], vout[window], rise)
+        margins.append((ready_rise - rise - settle) * 1e6)
+    if not margins:
+        raise MeasureError("READY never rises")
+    return margins
+
+
 def cosim(folder):
-    """Worst |VOUT - 1.000 V| while the sequencer's READY is high, outside 2 us after each load edge."""
-    time, (vout, enable, ready, load_ma) = load(Path(folder) / "cosim.txt", ["v(vout)", "v(en)", "v(ready)", "v(load)"])
-    en_rises = rising_edges(time, enable, np.max(enable) / 2)
-    ready_rises = rising_edges(time, ready, 0.5)
-    if len(ready_rises) != 1:
-        raise MeasureError(f"expected one rise of READY, found {len(ready_rises)}")
-    before = [edge for edge in en_rises if edge < ready_rises[0]]
-    if not before:
-        raise MeasureError("READY rises before EN")
+    """Worst VOUT error against its range's level while READY is high, outside 2 us after each load edge; EN's low
+    pulses that left VG unclamped; READY's margin over the output's own settling."""
+    names = ["v(vout)", "v(en)", "v(ready)", "v(load)", "v(xdut.vg)", "v(range)"]
+    time, (vout, enable, ready, load_ma, vg, range_pin) = load(Path(folder) / "cosim.txt", names)
+    high = np.max(enable)
     windows = regulation_windows(time, ready, load_ma, 1.0, after_enable=0.0)
-    return {"vout_error_mv": regulation_error(time, vout, windows) * 1e3,
-            "ready_delay_us": (ready_rises[0] - before[-1]) * 1e6, "windows": len(windows)}
+    if not windows:
+        raise MeasureError("no regulation window")
+    worst = 0.0
+    for start, stop in windows:
+        inside = (time >= start) & (time <= stop)
+        level = np.where(range_pin[inside] > high / 2, 1.200, 1.000)
+        worst = max(worst, float(np.max(np.abs(vout[inside] - level))))
+    pulses, missed = sleep_entries(time, enable, vg, high)
+    if pulses == 0:
+        raise MeasureError("EN never falls after its first rise")
+    margins = wake_margins(time, vout, enable, ready, load_ma, high)
+    return {"vout_error_mv": worst * 1e3, "sleep_entries": pulses, "missed_sleeps": missed,
+            "ready_margin_us": min(margins), "windows": len(windows)}
 
 
 BENCHES = {"wake": wake, "step": step, "cycle": cycle, "start": start, "cosim": cosim}

@@ -222,42 +222,99 @@ def test_a_frequency_running_backwards_fails(tmp_path):
         measure.load(tmp_path / "loop.txt", ["gain_db"], scale="frequency")
 
 
-# sequencer in the loop
+# sequencer in the loop: a short EN pulse, a burst with a load step, a low EN of 0.75 us and a second wake
 
-def cosim_record(error_at, error_mv):
-    time = np.linspace(0, 20 * US, 20001)
-    enable = np.where((time > 1.75 * US) & (time < 17 * US), 1.8, 0.0)
-    ready = np.where((time > 4.25 * US) & (time < 16.75 * US), 1.0, 0.0)
+def cosim_record(error_at=10 * US, error_mv=0.0, taus=(0.2 * US, 0.2 * US), level=1.0, range_high=False,
+                 missed=False):
+    time = np.linspace(0, 24 * US, 24001)
+    enable = np.where(((time > 1.75 * US) & (time < 2.25 * US)) | ((time > 3.75 * US) & (time < 17 * US))
+                      | (time > 17.75 * US), 1.8, 0.0)
+    ready = np.where(((time > 6.25 * US) & (time < 16.75 * US)) | (time > 20.25 * US), 1.0, 0.0)
     load = np.interp(time, [0, 7 * US, 7.1 * US, 12 * US, 12.1 * US], [0.5, 0.5, 5, 5, 0.5])
-    vout = np.where(enable > 0.9, 1.0, 0.1) - 0.1 * np.exp(-((time - 7.3 * US) / (0.1 * US)) ** 2)
+    vout = np.full_like(time, 0.15)
+    for rise, fall, tau in ((3.75 * US, 17 * US, taus[0]), (17.75 * US, 25 * US, taus[1])):
+        awake = (time >= rise) & (time < fall)
+        vout[awake] = level - (level - 0.15) * np.exp(-(time[awake] - rise) / tau)
+    vout = vout - 0.1 * np.exp(-((time - 7.3 * US) / (0.1 * US)) ** 2)
     vout = vout + error_mv * 1e-3 * np.exp(-((time - error_at) / (0.05 * US)) ** 2)
-    return {"time": time, "v(vout)": vout, "v(en)": enable, "v(ready)": ready, "v(load)": load}
+    vg = np.where(enable > 0.9, 1.05, 0.0)
+    for fall, rise in ((2.25 * US, 3.75 * US), (17 * US, 17.75 * US)):
+        low = (time >= fall) & (time < rise)
+        clamped = time >= fall + 0.3 * US
+        vg[low] = np.where(clamped[low] & ~(missed and fall > 10 * US), 0.04, 1.05)
+    pin = np.full_like(time, 1.8 if range_high else 0.0)
+    return {"time": time, "v(vout)": vout, "v(en)": enable, "v(ready)": ready, "v(load)": load,
+            "v(xdut.vg)": vg, "v(range)": pin}
 
 
 def test_cosim_counts_an_error_while_ready(tmp_path):
     write(tmp_path, "cosim.txt", cosim_record(10 * US, 35))
     figures = measure.cosim(tmp_path)
     assert figures["vout_error_mv"] == pytest.approx(35, abs=0.5)
-    assert figures["ready_delay_us"] == pytest.approx(2.5, abs=2e-3)
+    assert figures["sleep_entries"] == 2
+    assert figures["missed_sleeps"] == 0
 
 
-@pytest.mark.parametrize("error_at", [3 * US, 8 * US, 16.9 * US])
-def test_cosim_skips_the_wake_the_step_and_the_release(tmp_path, error_at):
+@pytest.mark.parametrize("error_at", [3 * US, 8 * US, 16.9 * US, 18.5 * US])
+def test_cosim_skips_the_wakes_the_step_and_the_release(tmp_path, error_at):
     write(tmp_path, "cosim.txt", cosim_record(error_at, 50))
     assert measure.cosim(tmp_path)["vout_error_mv"] < 1
 
 
+def test_cosim_reads_the_level_of_the_range(tmp_path):
+    write(tmp_path, "cosim.txt", cosim_record(level=1.2, range_high=True))
+    assert measure.cosim(tmp_path)["vout_error_mv"] < 1
+    write(tmp_path, "cosim.txt", cosim_record(level=1.2))
+    assert measure.cosim(tmp_path)["vout_error_mv"] == pytest.approx(200, abs=1)
+
+
+def test_cosim_counts_a_low_en_that_left_vg_unclamped(tmp_path):
+    write(tmp_path, "cosim.txt", cosim_record(missed=True))
+    figures = measure.cosim(tmp_path)
+    assert figures["missed_sleeps"] == 1
+    assert figures["sleep_entries"] == 2
+
+
+@pytest.mark.parametrize("taus", [(0.2 * US, 0.3 * US), (0.3 * US, 0.2 * US)])
+def test_cosim_ready_margin_is_the_least_over_the_wakes(tmp_path, taus):
+    write(tmp_path, "cosim.txt", cosim_record(taus=taus))
+    margin = measure.cosim(tmp_path)["ready_margin_us"]
+    assert margin == pytest.approx(2.5 - 0.3 * np.log(85), abs=5e-3)
+
+
+def test_cosim_ready_margin_is_negative_when_ready_comes_first(tmp_path):
+    tau = 0.75 * US
+    write(tmp_path, "cosim.txt", cosim_record(taus=(tau, 0.2 * US)))
+
+    # still rising at the load step, so the final value is the mean over the 0.5 us before it
+    tail = np.linspace(2.75 * US, 3.25 * US, 501)
+    final = 1.0 - 0.85 * np.mean(np.exp(-tail / tau))
+    settle = tau * np.log(0.85 / (1.0 - final + 0.01 * final))
+    margin = measure.cosim(tmp_path)["ready_margin_us"]
+    assert margin == pytest.approx((2.5 * US - settle) / US, abs=5e-3)
+    assert margin < -0.2
+
+
 def test_cosim_fails_without_ready(tmp_path):
-    columns = cosim_record(10 * US, 0)
+    columns = cosim_record()
     columns["v(ready)"] = np.zeros_like(columns["time"])
     write(tmp_path, "cosim.txt", columns)
     with pytest.raises(measure.MeasureError):
         measure.cosim(tmp_path)
 
 
-def test_cosim_times_ready_from_the_last_enable(tmp_path):
-    columns = cosim_record(10 * US, 0)
-    time = columns["time"]
-    columns["v(en)"] = np.where((time > 0.5 * US) & (time < 1.0 * US), 1.8, columns["v(en)"])
+def test_cosim_fails_without_vg(tmp_path):
+    columns = cosim_record()
+    del columns["v(xdut.vg)"]
     write(tmp_path, "cosim.txt", columns)
-    assert measure.cosim(tmp_path)["ready_delay_us"] == pytest.approx(2.5, abs=2e-3)
+    with pytest.raises(measure.MeasureError, match="xdut.vg"):
+        measure.cosim(tmp_path)
+
+
+def test_cosim_fails_when_the_record_ends_at_a_fall(tmp_path):
+    columns = cosim_record()
+    keep = columns["time"] <= 17.5 * US
+    columns = {name: values[keep] for name, values in columns.items()}
+    write(tmp_path, "cosim.txt", columns)
+    with pytest.raises(measure.MeasureError, match="ends"):
+        measure.cosim(tmp_path)
