@@ -225,11 +225,12 @@ def test_a_frequency_running_backwards_fails(tmp_path):
 # sequencer in the loop: a short EN pulse, a burst with a load step, a low EN of 0.75 us and a second wake
 
 def cosim_record(error_at=10 * US, error_mv=0.0, taus=(0.2 * US, 0.2 * US), level=1.0, range_high=False,
-                 missed=False):
+                 missed=False, ready_delay=2.5 * US):
     time = np.linspace(0, 24 * US, 24001)
     enable = np.where(((time > 1.75 * US) & (time < 2.25 * US)) | ((time > 3.75 * US) & (time < 17 * US))
                       | (time > 17.75 * US), 1.8, 0.0)
-    ready = np.where(((time > 6.25 * US) & (time < 16.75 * US)) | (time > 20.25 * US), 1.0, 0.0)
+    ready = np.where(((time > 3.75 * US + ready_delay) & (time < 16.75 * US)) | (time > 17.75 * US + ready_delay),
+                     1.0, 0.0)
     load = np.interp(time, [0, 7 * US, 7.1 * US, 12 * US, 12.1 * US], [0.5, 0.5, 5, 5, 0.5])
     vout = np.full_like(time, 0.15)
     for rise, fall, tau in ((3.75 * US, 17 * US, taus[0]), (17.75 * US, 25 * US, taus[1])):
@@ -283,16 +284,8 @@ def test_cosim_ready_margin_is_the_least_over_the_wakes(tmp_path, taus):
 
 
 def test_cosim_ready_margin_is_negative_when_ready_comes_first(tmp_path):
-    tau = 0.75 * US
-    write(tmp_path, "cosim.txt", cosim_record(taus=(tau, 0.2 * US)))
-
-    # still rising at the load step, so the final value is the mean over the 0.5 us before it
-    tail = np.linspace(2.75 * US, 3.25 * US, 501)
-    final = 1.0 - 0.85 * np.mean(np.exp(-tail / tau))
-    settle = tau * np.log(0.85 / (1.0 - final + 0.01 * final))
-    margin = measure.cosim(tmp_path)["ready_margin_us"]
-    assert margin == pytest.approx((2.5 * US - settle) / US, abs=5e-3)
-    assert margin < -0.2
+    write(tmp_path, "cosim.txt", cosim_record(ready_delay=0.5 * US))
+    assert measure.cosim(tmp_path)["ready_margin_us"] == pytest.approx(0.5 - 0.2 * np.log(85), abs=5e-3)
 
 
 def test_cosim_fails_without_ready(tmp_path):
