@@ -57,6 +57,19 @@ let loop_fu_hz = fu_hz
 let loop_fp_hz = fp_hz
 print ea_a0 follower_gain loop_fu_hz loop_fp_hz t0_db
 
+* the forward path's second pole, from its phase lag beyond 90 degrees at the unity-gain frequency; the divider is
+* left out, because the model has its feed-forward capacitors of their own
+let forward = -v(vout) / v(fb)
+let forward_deg = cph(forward) * 180 / pi
+meas ac forward_10_deg find forward_deg at=10
+meas ac forward_fu_deg find forward_deg at=$&fu_hz
+let lag_deg = -forward_fu_deg - 90
+let loop_p2_hz = 1e9
+if lag_deg gt 0.06
+  let loop_p2_hz = fu_hz / tan(lag_deg * pi / 180)
+end
+print forward_10_deg lag_deg loop_p2_hz
+
 * supply to vout with the loop open, and the capacitance at vg
 alter vinject acmag=0
 alter vvin acmag=1

@@ -1,4 +1,5 @@
-* jaldo pass array for the model: vgs against current and gate-source capacitance, source held at 1 v
+* jaldo pass array for the model: vgs against current and gate-source capacitance, source held at 1 v, and its
+* conduction with the gate clamped
 
 xpass vin vg vout vss jaldo_pass
 vvin vin 0 {vdd}
@@ -35,5 +36,20 @@ alter vvout acmag=1
 ac lin 1 1meg 1meg
 let pass_cgs_f = abs(imag(i(vvg))) / (2 * pi * 1e6)
 print pass_cgs_f
+
+* in sleep, gate clamped to 0 v: the source level at which the native array still conducts each current
+alter vvout acmag=0
+alter vvg dc=0
+dc vvout 0 0.8 1m
+let id = i(vvout)
+meas dc off_1u find v(vout) when id=1e-6
+meas dc off_10u find v(vout) when id=10e-6
+meas dc off_100u find v(vout) when id=100e-6
+meas dc off_1m find v(vout) when id=1e-3
+let pass_off_1ua_v = off_1u
+let pass_off_10ua_v = off_10u
+let pass_off_100ua_v = off_100u
+let pass_off_1ma_v = off_1m
+print pass_off_1ua_v pass_off_10ua_v pass_off_100ua_v pass_off_1ma_v
 .endc
 .end

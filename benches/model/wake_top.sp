@@ -9,8 +9,8 @@ rref vref_source vref 10k
 ven en_source 0 pwl(0 0 1u 0 1.001u {vdd})
 ren en_source en 1k
 
-* 1 mA at 1 v, falling to 0 a at 0 v
-rload vout vss 1k
+* 1 mA at either range's level, falling to 0 a at 0 v
+rload vout vss {range > 0.5 ? 1.2k : 1k}
 
 .control
 set num_threads=1
