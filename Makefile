@@ -87,13 +87,11 @@ plots: build/requirements.stamp netlists layout-plot
 	python3 scripts/plot.py burst build/plots_model/spec/model/tt_27C_1v80/burst.txt doc/plots/burst.png \
 	  --title "model: one burst of 200 us at 5 mA, tt 27 C 1.8 V"
 
-# the model's parameter files for the sequencer's testbench, copied from the model bench's runs at the three corners;
-# signoff sim exits 1 on a missed row, which still leaves the parameter files
+# the model's parameter files for the sequencer's testbench, copied from the model bench's runs at the three corners
+# only where every row of the run was met
 .PHONY: model-params
 model-params: netlists layout
-	signoff sim signoff/jaldo.toml model --corner $(CORNERS) --out build/model_params; [ $$? -le 1 ]
-	for corner in $(subst $(comma), ,$(CORNERS)); do \
-	  cp build/model_params/spec/model/$$corner/params.txt model/params/$$corner.txt; done
+	python3 scripts/model_params.py --corners $(CORNERS) --out build/model_params --target model/params
 
 # results table of the last whole signoff run, for the README and the datasheet
 .PHONY: results
