@@ -32,8 +32,8 @@ aadc [trim_request4 trim_request3 trim_request2 trim_request1 trim_request0 rang
 + [trim_request4_d trim_request3_d trim_request2_d trim_request1_d trim_request0_d range_request_d rst_d req_d clk_d]
 + logic_in
 .model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
-actrl [trim_request4_d trim_request3_d trim_request2_d trim_request1_d trim_request0_d range_request_d rst_d req_d clk_d]
-+ [trim4_d trim3_d trim2_d trim1_d trim0_d range_d en_d ready_d island_rst_d iso_d] sequencer
+actrl [trim_request4_d trim_request3_d trim_request2_d trim_request1_d trim_request0_d range_request_d rst_d req_d
++ clk_d] [trim4_d trim3_d trim2_d trim1_d trim0_d range_d en_d ready_d island_rst_d iso_d] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/jaldo_ctrl_cosim.vvp"] delay=100p
 
 * range and trim from the sequencer's registers, at vin's level through 1 kohm like en
