@@ -16,18 +16,20 @@ class ParamsError(Exception):
     pass
 
 
+# one corner at a time, because signoff runs the corners of one call side by side
 def run_bench(signoff, corners, out):
-    command = [signoff, "sim", "signoff/jaldo.toml", "model", "--corner", ",".join(corners), "--out", str(out)]
-    result = subprocess.run(command, cwd=ROOT)
-    if result.returncode != 0:
-        raise ParamsError(f"the model bench exited {result.returncode}, a missed row or an error, so no parameter "
-                          "file is taken from it")
+    for corner in corners:
+        command = [signoff, "sim", "signoff/jaldo.toml", "model", "--corner", corner, "--out", f"{out}/{corner}"]
+        result = subprocess.run(command, cwd=ROOT)
+        if result.returncode != 0:
+            raise ParamsError(f"the model bench exited {result.returncode} at {corner}, a missed row or an error, so "
+                              "no parameter file is taken from it")
 
 
 def collect(out, corners):
     files = {}
     for corner in corners:
-        path = Path(out) / "spec" / "model" / corner / "params.txt"
+        path = Path(out) / corner / "spec" / "model" / corner / "params.txt"
         if not path.is_file():
             raise ParamsError(f"{path}: no parameter file")
         if not path.read_text().startswith(HEADER):
