@@ -431,10 +431,18 @@ module jaldo_model (
            - p("follower_gain") * (pass_vgs(load + p("div_current_a")) - pass_vgs(reference));
   endfunction
 
-  // fb's excess relaxes through the string while vout moves at a steady rate
+  // fb's excess relaxes through the string while vout moves at a steady rate, and the amplifier's view of fb's error
+  // follows through the second pole; the error moves at the ramp's rate and the excess's rate, taken as steady
   task automatic relax_excess(real rate, real dt);
     real decay = $exp(-relax_rate * dt);
+    real held = excess;
+    real error_rate, lag, error_fb;
     excess = excess * decay + (share - ratio) * rate / relax_rate * (1.0 - decay);
+    error_rate = rate + (excess - held) / ratio / dt;
+    lag = $exp(-pole_rate() * dt);
+    error_fb = vout - dc_now + held / ratio;
+    seen = error_fb + error_rate * dt - error_rate / pole_rate()
+           + (seen - error_fb + error_rate / pole_rate()) * lag;
   endtask
 
   // named blocks, so that the opposite edge of en cancels a wake or a sleep under way by disable
@@ -450,7 +458,9 @@ module jaldo_model (
     iin = ground_current(iload) + iload;
 
     // the open cut-off leaves fb at vout in sleep
+    update_dc();
     excess = (1.0 - ratio) * vout;
+    seen = vout - dc_now + excess / ratio;
     #(ticks(p("clamp_release_s")));
     relax_excess(0.0, p("clamp_release_s"));
     mode = PRECHARGE;
@@ -462,6 +472,7 @@ module jaldo_model (
       ramp_rate = (level - ramp_start_v) / t_ramp;
       vout = ramp_start_v + (level - ramp_start_v) * (k - 1) / 8.0;
       iin = iload + ground_current(iload) + p("cout_f") * ramp_rate + p("vg_cap_f") * p("precharge_vg_v") / t_ramp;
+      update_dc();
       #(ticks(t_ramp / 8.0));
       relax_excess(ramp_rate, t_ramp / 8.0);
     end
@@ -483,7 +494,6 @@ module jaldo_model (
     beyond = 0;
     update_dc();
     error = level - dc_now;
-    seen = error + excess / ratio;
     since = $time;
     load_seen = iload;
     schedule_recovery();

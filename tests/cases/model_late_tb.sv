@@ -9,7 +9,7 @@ module model_late_case #(parameter real START = 1000.0);
 
   initial begin
     #(START) en = 1;
-    #400 seen[0] = vout;
+    #200 seen[0] = vout;
     #5000 seen[1] = vout;
     load = 5e-3;
     #50 seen[2] = vout;
