@@ -110,8 +110,8 @@ results: build/requirements.stamp
 
 # crossings of temperature and supply at every process corner, outside CI; results in build/cross/*.log
 # the trim bench judges VIN 1.62 and 1.98 V itself in every run, so only temperature and range cross it
-# JOBS=2 keeps the div, trim and sweep runs to two simulations at a time
-JOBS_FLAG := $(if $(JOBS),-j $(JOBS))
+# CROSS_FLAGS="-j 2" keeps these runs to two simulations at a time
+CROSS_FLAGS ?=
 # signoff sim exits 1 on a missed row, which is a result here, and 2 on an error, which stops the target
 CROSS_BENCHES := wake wake_light glitch step start bias boost ea cycle line iq psrr
 
@@ -134,10 +134,10 @@ crossings: netlists layout
 	    --out build/cross/passives_$$bench > build/cross/passives_$$bench.log 2>&1; \
 	  status=$$?; [ $$status -le 1 ] || { echo "$$bench: signoff sim failed, see build/cross/passives_$$bench.log"; exit 1; }; \
 	done
-	signoff sim $(JOBS_FLAG) signoff/jaldo.toml div --corner $(CORNERS) --at temp=-20,85 --at vdd=1.62,1.98 \
+	signoff sim $(CROSS_FLAGS) signoff/jaldo.toml div --corner $(CORNERS) --at temp=-20,85 --at vdd=1.62,1.98 \
 	  --at range=0,1 --out build/cross/div > build/cross/div.log 2>&1; \
 	  status=$$?; [ $$status -le 1 ] || { echo "div: signoff sim failed, see build/cross/div.log"; exit 1; }
-	signoff sim $(JOBS_FLAG) signoff/jaldo.toml trim --corner $(CORNERS) --at temp=-20,85 --at range=0,1 \
+	signoff sim $(CROSS_FLAGS) signoff/jaldo.toml trim --corner $(CORNERS) --at temp=-20,85 --at range=0,1 \
 	  --out build/cross/trim > build/cross/trim.log 2>&1; \
 	  status=$$?; [ $$status -le 1 ] || { echo "trim: signoff sim failed, see build/cross/trim.log"; exit 1; }
 	grep -h "^row" build/cross/*.log
@@ -146,7 +146,6 @@ crossings: netlists layout
 # the benches of the 1.200 V rows at the same crossings with RANGE high, into build/cross/range; the dc bench runs
 # without mismatch, so its output rows are left out and its figures are read from the log
 RANGE_BENCHES := wake step line iq psrr ea
-CROSS_FLAGS ?=
 
 .PHONY: crossings-range
 crossings-range: netlists layout
@@ -169,7 +168,7 @@ crossings-range: netlists layout
 .PHONY: trim-sweep
 trim-sweep: netlists layout
 	mkdir -p build
-	signoff sim $(JOBS_FLAG) signoff/jaldo.toml trim --corner $(CORNERS) --samples 30 --out build/trim_sweep \
+	signoff sim $(CROSS_FLAGS) signoff/jaldo.toml trim --corner $(CORNERS) --samples 30 --out build/trim_sweep \
 	  > build/trim_sweep.log 2>&1; \
 	  status=$$?; [ $$status -le 1 ] || { echo "trim: signoff sim failed, see build/trim_sweep.log"; exit 1; }
 	grep -h "^row" build/trim_sweep.log

@@ -542,3 +542,127 @@ capacitor holds FB 20% high through the ramp and the 1.200 V wake took 1.39 us a
 switched onto FB in that range. With 0.13 pF the 1.200 V wake at 1 mA (1.2 kOhm) took 0.86, 1.24 and 0.70 us at tt,
 ss and ff and 1.77 us at ss 85 C 1.62 V, and with 0.24 pF, the design, 0.75, 1.11 and 0.64 us and 1.84 us there. The
 wake at 1.000 V is 0.50, 0.73 and 0.54 us (``signoff sim signoff/jaldo.toml wake --at range=0,1``).
+
+Trim pins
+---------
+
+The first bench pins drove each TRIM bit as ``v = {expression} * v(vin)`` from a B source. ngspice pastes a braced
+expression into a B source as text, without its parentheses, so only the last term of ``floor(code / 2) - 2 *
+floor(code / 4)`` was multiplied by VIN. With trim = 3, TRIM1 sat at 1.0 V and TRIM0 at -0.6 V. Code 0 drives every
+term at 0 V, so no untrimmed bench saw it, and the div bench found it by reading every code back from the pins. Each
+bit is now a parameter of its own, which the B source multiplies by VIN.
+
+Divider bench
+-------------
+
+The div bench steps the code with alterparam and reset at -20, 27 and 85 C in one run, with ``option temp`` between
+analyses. A reset drops a temperature set by ``option temp``, so the first version ran every code at the deck's own
+temperature. The temperature is now set again after each reset, and a 1 kOhm resistor with tc1 = 1e-3, off the
+divider, shows it in every run: the trim figures are printed only when its current at each temperature agrees with
+separate runs at that temperature within 1 nA and every code reads back from the pins.
+
+With EN low the string's lower nodes charge slowly through the string, so the leakage read 10-20 us after EN fell
+was still settling at ss -20 C (22 nA on the 747-unit string). The bench now reads it from 60 to 80 us.
+
+Trim search
+-----------
+
+The first trim bench stepped every code with alterparam and reset. A reset reloads the kit's models, and every
+operating point of the whole regulator needs gmin stepping (236 Newton iterations, about 1 s), so 32 codes, two
+reference levels and two ranges took 2 min 43 s a sample. ``option rshunt=1e12`` cut the iterations to 97 but moved
+VOUT by 0.14 mV, and ``gmin=1e-10`` moved it by 4.5 mV, so neither is used. The code and the range are now control
+voltages changed with alter, without a reset. Code 0 runs first, the code that an ideal string predicts from its
+VOUT is taken as the centre, and the five codes around it run as a DC sweep. The code nearest the level is taken,
+and the run fails when a neighbour of the chosen code was not simulated. On the nominal tt run this gave the same
+codes and the same errors within 10 uV as the full scan. A sample takes about 30 s of one core for both ranges.
+
+The 1.200 V range
+-----------------
+
+The benches take the range from the deck parameter ``range`` in ``benches/pins.sp``, which also defines the
+range's output level (1.000 or 1.200 V) once. Nodesets start VOUT at that level and VG 0.15 V above it, and resistive
+loads are sized as currents at that level, so the wake's 1 mA load is 1.2 kOhm and the ground-current bench's 50 uA
+load is 24 kOhm in the 1.200 V range. The cycle measurement judges VOUT against the level of the range that the
+sign-off passes in SIGNOFF_RANGE. The range-aware benches give the same 1.000 V figures as before to every printed
+digit at tt. The loop bench also prints the loop gain at 10 Hz for the row loop_gain12, because its gain at 1 kHz
+lies above the dominant pole at 5 mA and reads up to 0.8 dB low.
+
+At ss -20 C, 1.62 V and 5 mA in the 1.200 V range VG settles at 1.464 V, 0.156 V below VIN. The loop gain at 10 Hz
+falls to 19.7 dB (26.3 dB at tt and 30.5 dB at ff, also at 1.62 V) against 40 dB, and the rejection at 10 kHz to
+21.5 dB. The smallest VDS - VDSAT over the amplifier's devices is still 28.4 mV at 5 mA, and the lvt output device
+keeps 97 mV at 1 mA (333 mV at 1.000 V), yet the amplifier's gain at 1 mA falls from 55.9 to 42.2 dB, because the
+output resistance of that long device falls well before its margin reaches zero. The saturation row is therefore
+met while the gain row misses. Swept at ss -20 C, the loop gain reaches 40 dB at VIN 1.75 V and the rejection at
+1.74 V, so from 1.75 V the range meets every row. The amplifier and the pass array were not changed in this step,
+and both rows are pending with the headroom as their reason.
+
+On the 747-unit string the 1.200 V wake at 1 mA took 2.24 us at tt and 2.73 us at ss, also at higher supplies, so
+it was not headroom. The 2 pF over 1.46 pF capacitive divider gave FB 0.58 of each fast VOUT edge against 5/12 for
+the taps, so the amplifier and the booster saw only 12-17 mV of error while VOUT rose, and the last 0.2 V closed with
+the string's time constant. Three attempts on copies of the run decks showed where the fix belongs. A pre-charge
+set for the 1.200 V level took 2.23 us, because FB overshot through the feed-forward and the booster pulled VOUT back.
+0.70 pF more on FB gave 1.80 us at tt but 2.71 us at ss 85 C 1.62 V, and 1.34 pF (a capacitive ratio of 5/12) gave
+1.44 us there. The present divider switches its own capacitor onto FB in the 1.200 V range (see the trimmed divider
+above).
+
+Power sequencer
+---------------
+
+The sequencer's testbench instantiated the sequencer with its own copies of the wake and off counts, so the counts
+that were built were never simulated (H6 in the design review). It now instantiates the sequencer as built, holds
+READY against the 2 us wake limit, and holds every low EN against 1.5 times the EN filter's slowest sleep entry, that
+is 699 ns against the built 750 ns. A wake count typed as 2 is a planted fault aimed at logic_bench. One of the test
+mutants, a wake of eight clocks, puts READY exactly 2.0 us after EN and meets the limit, so that mutant now uses six
+clocks.
+
+RANGE and TRIM come from registers that load only while EN is low and stays low on the next clock, so a code never
+changes in regulation and every wake starts on the code it regulates at. The testbench requests a new range and trim
+in regulation and checks that the outputs wait for the next sleep. At 60% utilisation the flow failed detailed
+placement after clock-tree synthesis, because hold buffers were added on the new request inputs. At 50% it routes
+with no violation.
+
+The mixed-signal run drives RANGE and TRIM from the sequencer's registers and includes a release with the request
+back within the off time, so EN is low for exactly the minimum three clocks after regulation. After the EN filter
+expires the clamp takes VG from about 1.05 V to some 45 mV within 0.1 us and then slowly on to 0 V, so a sleep entry
+is counted as VG falling under 100 mV while EN is low.
+
+Real-number model
+-----------------
+
+The model's recovery steps were matched to their due time within 2 fs of absolute time, which fails near 8 s of
+simulated time, where doubles are 1.8 fs apart (H7). The model now runs on a 1 fs time unit and compares whole ticks
+of ``$time``, and a test runs the same wake and load step at 1 us and at 10.5 s and finds the same output. The burst
+record checks VOUT at the end of every burst against 1% of the model's own DC value.
+
+The model takes RANGE and TRIM through a table of the divider's ratio at every code from a block run, carries FB's
+excess over that ratio as a state (FB sits at VOUT in sleep with the cut-off open, and the feed-forward capacitor
+lifts it on a fast edge), sleeps at the level where the clamped array still carries the load, and settles through
+the loop's second pole from the loop run. On the 747-unit string this matched the transistors' wake (5.2% and 1.6%
+at tt in the two ranges), where a model with FB loaded by 0.5 pF alone came out 35% slow.
+
+On the present string the transistors wake in 0.50, 0.73 and 0.54 us at tt, ss and ff, and the model misses
+model_wake at every corner. Three attempts, each at tt on the clean design:
+
+1. The model as fitted to the 747-unit string, its feed-forward share and relaxation from the loaded divider run:
+   0.772 against 0.502 us (53.8%).
+2. The amplifier's view of FB's error carried through the pre-charge by the second pole, so that the loop starts
+   from the error it has seen: 0.657 against 0.502 us (30.9%), and 55.2% at ss and 34.6% at ff (model fast).
+3. The booster joining the wake's settling once FB leaves its band: 0.669 us (33%).
+
+A probe of the transistor wake at tt shows why. After the pre-charge ends (0.27 us) FB stays within 4 mV of VREF,
+yet VG keeps rising at about 0.25 V/us for another 0.25 us, because the amplifier's output stage still delivers about
+1.9 uA, four to five times what its transconductance gives for that error, while its internal nodes recover from
+slewing through the pre-charge. The model has no such recovery, so it reaches 0.984 V early and then crawls at the
+loop's small-signal rate. Its crossing of the 1% band is also sensitive: a feed-forward share of 0.55, 0.58, 0.64 and
+0.70 gives 0.34, 0.36, 0.66 and 0.77 us. model_wake and model_wake12 are pending. Because the model row misses, ``make
+model-params`` refuses to write new parameter files, the committed ones predate the divider table, and the sequencer's
+testbench cannot run on them, so logic_bench and the two faults aimed at it are pending too. With parameter files from
+the runs of attempt 2, kept outside the project, the testbench gives no failure at the three corners and 131 on the
+short wake count.
+
+On the copy with the doubled amplifier mirror, the final model misses by 15.4% (tt), 64.4% (ss) and 46.5% (ff) in
+the 1.000 V range, and by 19.1%, 42.0% and 6.2% in the 1.200 V range. The second pole (3.4 MHz at tt on that copy)
+moved its wake by about 1%.
+
+Icarus has no associative arrays with string keys, does not match literal text after ``%d`` in ``$sscanf``, and
+returned 1 from ``$isunknown`` of a known concatenation, so the model's parameter reader works around each.

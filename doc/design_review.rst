@@ -288,7 +288,8 @@ column names the bench or test that shows the fix, or the one that will once its
      - high
      - The testbench instantiates the sequencer as built and holds READY no earlier than 2 us after EN and EN low
        no shorter than the filter's slowest sleep entry. The mixed-signal run is made at every corner.
-     - logic_bench, with the planted fault of a wake count of 2; ``cosim`` at every corner.
+     - logic_bench, with the planted fault of a wake count of 2 (pending until the model's wake agrees, so that new
+       parameter files can be written); the testbench's own tests; ``cosim`` at every corner.
    * - H7
      - The model matched its recovery steps to their due time within 2 fs. Near 8 s of simulated time the spacing
        of doubles is 1.8 fs, so from about burst 800 the model stayed in its settling state.
