@@ -47,9 +47,10 @@ Pins
 Operation
 ---------
 
-In regulation the amplifier compares FB, half of VOUT from a res_high_po divider, with VREF and drives VG. The
-dominant pole is at VG, and the second is at VOUT at gm of the pass array over 100 pF. The divider cell also
-carries a 40 uA minimum load, so the follower never runs below 90 uA.
+In regulation the amplifier compares FB, a tap of a res_high_po divider on VOUT, with VREF and drives VG. The tap is
+set by RANGE and TRIM (see below), and at code 0 it is 1/2 of VOUT for 1.000 V and 5/12 for 1.200 V. The dominant
+pole is at VG, and the second is at VOUT at gm of the pass array over 100 pF. The divider cell also carries a 40 uA
+minimum load in either range, so the follower never runs below 90 uA.
 
 Sleep starts only after EN has stayed low for longer than a filter time, 183 ns at ff, -20 C and 1.98 V, where
 its discharge device is strongest, and 466 ns at ss -20 C 1.62 V, so a low pulse on EN of up to 100 ns leaves VOUT
@@ -70,6 +71,160 @@ compares FB with VREF, and mirror ratios set the band's edges, where the booster
 at 100 mV. A replica of one pass finger (gate VG, source VOUT) limits both outputs to about the replica's current,
 so at light load the booster can neither pull VG far below its light-load level nor lift it far above. Inside the
 band the booster is idle, so the amplifier alone sets VOUT and the phase margin.
+
+Trim and output range
+---------------------
+
+RANGE selects the output level and TRIM4..TRIM0 a tap around it, 32 codes in two's complement from -16 to +15,
+code 0 being the untrimmed tap and a positive code raising VOUT. Both are static inputs: they must be changed only
+while EN is low, and the power sequencer loads them from its registers only then. The divider is one string of 125
+identical res_high_po_0p35 units. Each range's taps lie on a sub-string of 31 units across a shunt of a few units of
+the string, so a step is a fraction of a unit and every unit is the same device, which keeps the ratio of each code
+over temperature. The selector is a tree of transmission gates that carries only the amplifier's gate current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - RANGE low (1.000 V)
+     - RANGE high (1.200 V)
+   * - Step (LSB), average over the 31 steps
+     - 0.325% of VOUT
+     - 0.330% of VOUT
+   * - Largest step
+     - 1.10 LSB
+     - 1.10 LSB
+   * - Span at code -16 and +15
+     - -4.94% and +5.13%
+     - -5.01% and +5.20%
+   * - Largest move of a code between 27 C and -20 C or 85 C
+     - 0.05 mV
+     - 0.09 mV
+   * - VOUT after a trim, worst over the corners
+     - 2.8 mV
+     - 6.7 mV (at ss -20 C, 1.62 V, 5 mA)
+
+These are from the div bench and the trim bench (``signoff sim signoff/jaldo.toml div|trim``) on the design of
+the run named under the electrical characteristics. The trim is found once, at 27 C, VIN 1.8 V and 1 mA, by stepping
+the code until VOUT is nearest its level, and then holds over line, load and temperature. The trim bench does this
+for 10 mismatch samples with VREF 3% low and 3% high (codes -11 to -8 and +7 to +11) and judges VOUT at VIN 1.62 and
+1.98 V and at 50 uA and 5 mA. The span covers the reference's 3% and the untrimmed 3-sigma error.
+
+The output for each code at tt is below, as the divider sets it with an ideal amplifier and VREF of 0.500 V (the
+model bench's divider run). The amplifier's offset adds a fraction of a millivolt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - VOUT, RANGE low
+     - VOUT, RANGE high
+     - Code
+     - VOUT, RANGE low
+     - VOUT, RANGE high
+   * - -16
+     - 0.9508
+     - 1.1398
+     - 0
+     - 1.0002
+     - 1.1999
+   * - -15
+     - 0.9537
+     - 1.1434
+     - 1
+     - 1.0035
+     - 1.2039
+   * - -14
+     - 0.9567
+     - 1.1470
+     - 2
+     - 1.0068
+     - 1.2079
+   * - -13
+     - 0.9597
+     - 1.1506
+     - 3
+     - 1.0101
+     - 1.2119
+   * - -12
+     - 0.9627
+     - 1.1543
+     - 4
+     - 1.0134
+     - 1.2160
+   * - -11
+     - 0.9657
+     - 1.1579
+     - 5
+     - 1.0168
+     - 1.2200
+   * - -10
+     - 0.9688
+     - 1.1616
+     - 6
+     - 1.0201
+     - 1.2242
+   * - -9
+     - 0.9718
+     - 1.1653
+     - 7
+     - 1.0235
+     - 1.2283
+   * - -8
+     - 0.9749
+     - 1.1691
+     - 8
+     - 1.0269
+     - 1.2324
+   * - -7
+     - 0.9780
+     - 1.1729
+     - 9
+     - 1.0304
+     - 1.2366
+   * - -6
+     - 0.9811
+     - 1.1766
+     - 10
+     - 1.0338
+     - 1.2409
+   * - -5
+     - 0.9842
+     - 1.1805
+     - 11
+     - 1.0373
+     - 1.2451
+   * - -4
+     - 0.9874
+     - 1.1843
+     - 12
+     - 1.0408
+     - 1.2494
+   * - -3
+     - 0.9906
+     - 1.1882
+     - 13
+     - 1.0444
+     - 1.2537
+   * - -2
+     - 0.9938
+     - 1.1921
+     - 14
+     - 1.0479
+     - 1.2580
+   * - -1
+     - 0.9970
+     - 1.1960
+     - 15
+     - 1.0515
+     - 1.2624
+
+In the 1.200 V range the headroom at VIN 1.62 V falls from 0.62 V to 0.42 V, and at ss -20 C and 5 mA VG settles
+0.16 V below VIN. The loop gain at 5 mA then falls to 19.7 dB and the rejection at 10 kHz to 21.5 dB, and a trimmed
+output sits up to 6.7 mV low. The 1.200 V range meets every row from VIN 1.75 V at ss -20 C, and over the whole
+supply range at tt and ff except the loop gain at 1.62 V. Its output, line drop, ground current, undershoot, wake and
+phase margin are met over the whole supply range at every corner. The pre-charge ends at the 1.000 V level in either
+range, and the loop and the booster carry VOUT the last 0.2 V.
 
 Power sequencer
 ---------------
@@ -882,7 +1037,9 @@ Blocks
    * - jaldo_pass
      - 200 fingers of nfet_03v3_nvt, W 4000 um, L 0.6 um
    * - jaldo_div
-     - two interleaved res_high_po strings with dummies, cut-off switch, feed-forward MIM, 40 uA minimum load
+     - one string of 125 res_high_po_0p35 units with two tapped windows and dummies, a transmission-gate selector
+       on RANGE and TRIM with input buffers, cut-off switch, feed-forward MIM and a MIM switched in by RANGE,
+       40 uA minimum load in two legs
    * - jaldo_wake
      - EN buffer with its glitch filter, VG clamp, VG pre-charge with its replica of 20 pass fingers, comparator and
        one-shot, VG booster with its dead band and its replica of a pass finger (this cell also takes VOUT)
