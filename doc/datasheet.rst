@@ -1058,7 +1058,12 @@ These items are outside it, and ``signoff/pending`` lists each with its figure:
   there, while six of the project's own block budgets miss (the booster's dead-band edges, the loop's unity-gain
   frequency window, the reference's current and the pass array's VGS step). The mismatch sweep of VOUT and the sleep
   current were not run at the crossings.
-- The trimmed divider and the 1.2 V output range, a later step of the specification, are not built.
+- In the 1.200 V range at VIN 1.62 V the loop gain at 5 mA (19.7-30.5 dB against 40 dB), the rejection at 10 kHz at
+  ss (21.5 dB) and the trimmed output at ss (up to 6.7 mV against 5 mV) miss for want of headroom at VG. The range
+  meets them from VIN 1.75 V.
+- The real-number model's wake differs from the transistors' by 31-55% in the 1.000 V range and up to 31% in the
+  1.200 V range, against 15%. Its parameter files for the sequencer's testbench are therefore not regenerated, and
+  that testbench (logic_bench) and the two planted faults aimed at it wait for the model.
 
 The model is compared with the transistors on its wake time only, which is the row. Its other figures are shown
 beside the transistors' above and gate nothing. Ground current is a row at tt only and reaches 65.2 uA at ff 85 C

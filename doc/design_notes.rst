@@ -666,3 +666,14 @@ moved its wake by about 1%.
 
 Icarus has no associative arrays with string keys, does not match literal text after ``%d`` in ``$sscanf``, and
 returned 1 from ``$isunknown`` of a known concatenation, so the model's parameter reader works around each.
+
+Crossings of the 1.200 V range and the trim
+-------------------------------------------
+
+``make crossings-range`` ran the benches of the 1.200 V rows on the final divider at every process, at -20 and 85 C
+and at 1.62 and 1.98 V, with RANGE high. The loop gain at 5 mA and the rejection at 10 kHz miss at every crossing at
+1.62 V (19.5-30.5 dB and 21.3-31.7 dB) and are met at every one at 1.98 V. The wake takes 1.84 us at ss 85 C 1.62 V,
+the slowest crossing, and peaks at 1.282 V at ff 85 C 1.62 V. The undershoot reaches 115.7 mV at ss 85 C 1.62 V,
+the phase margin is at least 65.2 degrees, the line drop at most 4.1 mV and the amplifier's smallest saturation
+margin 27.7 mV. The output without mismatch stays within 1.1942-1.2009 V. Ground current, a row at tt only, reaches
+65.6 uA at ff 85 C 1.98 V.
