@@ -220,7 +220,7 @@ model bench's divider run). The amplifier's offset adds a fraction of a millivol
      - 1.2624
 
 In the 1.200 V range the headroom at VIN 1.62 V falls from 0.62 V to 0.42 V, and at ss -20 C and 5 mA VG settles
-0.16 V below VIN. The loop gain at 5 mA then falls to 19.7 dB and the rejection at 10 kHz to 21.5 dB, and a trimmed
+0.16 V below VIN. The loop gain at 5 mA then falls to 19.5 dB and the rejection at 10 kHz to 21.3 dB, and a trimmed
 output sits up to 6.7 mV low. The 1.200 V range meets every row from VIN 1.75 V at ss -20 C, and over the whole
 supply range at tt and ff except the loop gain at 1.62 V. Its output, line drop, ground current, undershoot, wake and
 phase margin are met over the whole supply range at every corner. The pre-charge ends at the 1.000 V level in either
@@ -302,8 +302,9 @@ high, outside 2 us after each load edge.
 Electrical characteristics
 --------------------------
 
-Every figure in this section is from the ``.ci/run`` of commit 6c7d8ee, run in a clean clone with an empty HOME on
-2026-12-25 (12 min 22 s on 8 cores), whose ``signoff run`` of both configurations gave SIGNOFF PASS. Min and max are
+Every figure in this section is from the ``.ci/run`` of commit f95edb4, run in a clean clone with an empty HOME on
+2026-12-25 (32 min 16 s on 8 cores), whose ``signoff run`` gave SIGNOFF PASS for the drawn core and SIGNOFF OPEN for
+the whole regulator, every miss being on the pending list (see the end of this datasheet). Min and max are
 taken over the three corners of the specification (tt 27 C 1.8 V, ss -20 C 1.62 V with res and cap high, ff 85 C
 1.98 V with res and cap low), and typical is tt. A row with one value holds at tt only. The table is printed by
 ``scripts/characteristics.py`` from that run's folder. Dropout and output noise come from the project's own benches
@@ -321,119 +322,118 @@ resistor's noise included and the reference's 10 kOhm source made silent.
      - Unit
    * - Output voltage, mean -3 sigma
      - VIN 1.62-1.98 V, 50 uA-5 mA, untrimmed, 30 mismatch samples
-     - 0.9913
-     - 0.992
-     - 0.9925
+     - 0.9896
+     - 0.9903
+     - 0.9909
      - V
    * - Output voltage, mean +3 sigma
      - VIN 1.62-1.98 V, 50 uA-5 mA, untrimmed, 30 mismatch samples
-     - 1.007
-     - 1.008
-     - 1.008
+     - 1.01
+     - 1.01
+     - 1.011
      - V
    * - Line regulation
      - VOUT at VIN 1.8 V less at 1.62 V, 5 mA
-     - 0.5051
-     - 0.5561
-     - 0.6454
+     - 0.4954
+     - 0.546
+     - 0.6351
      - mV
    * - Lowest VIN in regulation
      - VOUT within 1% of its value at VIN 1.8 V, 1 mA
      - 1.244
-     - 1.261
+     - 1.262
      - 1.304
      - V
    * - Lowest VIN in regulation
      - VOUT within 1% of its value at VIN 1.8 V, 5 mA
-     - 1.299
+     - 1.3
      - 1.322
-     - 1.355
+     - 1.356
      - V
    * - Ground current
      - VIN current less load current, 50 uA
      -
-     - 56.76
+     - 56.79
      -
      - uA
    * - Sleep current
      - EN low, no load, 85 C
-     - 0.009732
-     - 0.0305
-     - 0.1647
+     - 0.01019
+     - 0.03097
+     - 0.1652
      - uA
    * - Wake-up time
      - EN rising to VOUT within 1%, 1 mA
-     - 0.4316
-     - 0.5449
-     - 0.8675
+     - 0.5019
+     - 0.5019
+     - 0.7276
      - us
    * - Wake-up time
      - EN rising to VOUT within 1%, 50 uA
-     - 0.2838
-     - 0.2838
-     - 0.6194
+     - 0.4041
+     - 0.4041
+     - 0.8427
      - us
    * - Peak VOUT in wake-up
      - 1 mA
-     - 0.9995
-     - 1.004
-     - 1.011
+     - 1.005
+     - 1.007
+     - 1.007
      - V
    * - Peak VOUT in wake-up
      - 50 uA
-     - 1.01
-     - 1.01
+     - 1.005
      - 1.011
+     - 1.018
      - V
    * - Undershoot
      - load step 0.5 to 5 mA, 100 ns edge
-     - 87.15
-     - 91.87
-     - 99.23
+     - 88.45
+     - 93.62
+     - 101.6
      - mV
    * - Ripple rejection
      - 10 kHz, 5 mA
-     - 45.56
-     - 48.73
-     - 50.29
+     - 47.25
+     - 51.44
+     - 53.42
      - dB
    * - Ripple rejection
      - 1 MHz, 5 mA
-     - 15.02
-     - 15.2
-     - 15.22
+     - 13.64
+     - 13.71
+     - 13.72
      - dB
    * - Phase margin
      - 50 uA and 5 mA, lowest
-     - 67.87
-     - 72.34
-     - 77.07
+     - 64
+     - 68.66
+     - 73.62
      - deg
    * - Output noise
      - 10 Hz to 100 kHz, 1 mA, reference noise excluded
-     - 31.84
-     - 33.33
-     - 34.81
+     - 37.63
+     - 39.17
+     - 40.97
      - uV rms
    * - Output noise
      - 10 Hz to 100 kHz, 5 mA, reference noise excluded
-     - 31.81
-     - 33.32
-     - 34.81
+     - 37.59
+     - 39.16
+     - 40.97
      - uV rms
    * - VOUT error through an EN glitch
      - EN low for 30-100 ns, 1 mA and 5 mA
-     - 3.667
-     - 6.089
-     - 9.123
+     - 3.581
+     - 6.697
+     - 10.47
      - mV
    * - Average VIN current, model
      - bursts of 200 us at 5 mA every 10 ms
-     - 101.1
-     - 101.5
-     - 101.8
+     - 101
+     - 101.2
+     - 101.6
      - uA
-
 
 Load transients outside the rows
 --------------------------------
@@ -549,37 +549,36 @@ construction.
      - ff_85C_1v98: model / transistors
    * - Wake-up time at 1 mA
      - us
-     - 0.5705 / 0.5449
-     - 0.8342 / 0.8675
-     - 0.419 / 0.4316
+     - 0.6569 / 0.5019
+     - 1.129 / 0.7276
+     - 0.3518 / 0.5375
    * - VOUT at 1 mA
      - V
      - 1 / 1
-     - 0.9989 / 0.9989
+     - 0.9993 / 0.9993
      - 1.001 / 1.001
    * - Undershoot, 0.5 to 5 mA in 100 ns
      - mV
-     - 83.09 / 91.87
-     - 80.02 / 87.15
-     - 88.56 / 99.23
+     - 94.58 / 93.62
+     - 88.65 / 88.45
+     - 103.1 / 101.6
    * - Ripple rejection at 10 kHz, 5 mA
      - dB
-     - 48.27 / 48.73
-     - 45.31 / 45.56
-     - 49.47 / 50.29
+     - 48.27 / 51.44
+     - 45.3 / 47.25
+     - 49.46 / 53.42
    * - Ripple rejection at 1 MHz, 5 mA
      - dB
-     - 15.2 / 15.2
-     - 14.74 / 15.02
-     - 15.22 / 15.22
-
+     - 15.2 / 13.71
+     - 14.74 / 13.72
+     - 15.22 / 13.64
 
 Curves
 ------
 
 The curves are made by ``make plots`` on the extracted core, at the three corners unless a title names one. They
 come from ``signoff sim`` runs of the same benches as the sign-off rows, made on 2026-12-25 on the circuit of commit
-6c7d8ee, and the burst current from the model bench at tt in the same run. The VOUT curves against load and VIN are
+f95edb4, and the burst current from the model bench at tt in the same run. The VOUT curves against load and VIN are
 the dc bench without mismatch.
 
 .. image:: plots/wake.png
@@ -619,31 +618,31 @@ A row over a list of conditions shows the worst value at each corner, and a row 
    * - vout_low
      - VOUT, lowest over line 1.62-1.98 V and load 50 uA-5 mA, untrimmed, mean-3sigma of mismatch
      - 0.97 to 1.03 V
-     - 0.992 to 1.006
-     - 0.9913 to 1.006
-     - 0.9925 to 1.007
+     - 0.9903 to 1.009
+     - 0.9896 to 1.008
+     - 0.9909 to 1.009
      - extracted
      - met
    * - vout_high
      - VOUT, highest over line 1.62-1.98 V and load 50 uA-5 mA, untrimmed, mean+3sigma of mismatch
      - 0.97 to 1.03 V
-     - 0.9934 to 1.008
-     - 0.9929 to 1.007
-     - 0.9939 to 1.008
+     - 0.9916 to 1.01
+     - 0.9911 to 1.01
+     - 0.9922 to 1.011
      - extracted
      - met
    * - line_drop
      - VOUT at VIN 1.8 V less VOUT at VIN 1.62 V, 5 mA load
      - <= 10 mV
-     - 0.5561
-     - 0.6454
-     - 0.5051
+     - 0.546
+     - 0.6351
+     - 0.4954
      - extracted
      - met
    * - ground_current
      - ground current, VIN current less load current, 50 uA load
      - <= 60 uA
-     - 56.76
+     - 56.79
      -
      -
      - extracted
@@ -651,63 +650,63 @@ A row over a list of conditions shows the worst value at each corner, and a row 
    * - sleep_current
      - VIN current in sleep, no load, 85 C, from a transient
      - <= 2 uA
-     - 0.0305
-     - 0.009732
-     - 0.1647
+     - 0.03097
+     - 0.01019
+     - 0.1652
      - extracted
      - met
    * - undershoot
      - VOUT undershoot, load step 0.5 to 5 mA, 100 ns edge
      - <= 120 mV
-     - 91.87
-     - 87.15
-     - 99.23
+     - 93.62
+     - 88.45
+     - 101.6
      - extracted
      - met
    * - undershoot_stretch
      - VOUT undershoot, load step 0.5 to 5 mA, 100 ns edge (stretch)
      - <= 90 mV
-     - 91.87
-     - 87.15
-     - 99.23
+     - 93.62
+     - 88.45
+     - 101.6
      - extracted
      - stretch, missed
    * - wake_time
      - EN rising to VOUT within 1% of its final value for good, 1 mA load
      - <= 2 us
-     - 0.5449
-     - 0.8675
-     - 0.4316
+     - 0.5019
+     - 0.7276
+     - 0.5375
      - extracted
      - met
    * - wake_overshoot
      - highest VOUT during wake-up, 1 mA load
      - <= 1.1 V
-     - 1.004
-     - 0.9995
-     - 1.011
+     - 1.007
+     - 1.005
+     - 1.007
      - extracted
      - met
    * - psrr_10k
      - ripple rejection VIN to VOUT at 10 kHz, 5 mA load
      - >= 40 dB
-     - 48.73
-     - 45.56
-     - 50.29
+     - 51.44
+     - 47.25
+     - 53.42
      - extracted
      - met
    * - psrr_1m
      - ripple rejection VIN to VOUT at 1 MHz, 5 mA load (stretch)
      - >= 20 dB
-     - 15.2
-     - 15.02
-     - 15.22
+     - 13.71
+     - 13.72
+     - 13.64
      - extracted
      - stretch, missed
    * - function_typ
      - whole circuit, sleep-wake-load-sleep-wake cycle: worst \|VOUT - 1.000 V\| where it regulates, typical corner
      - <= 30 mV
-     - 22.83
+     - 23.77
      -
      -
      - extracted
@@ -715,17 +714,17 @@ A row over a list of conditions shows the worst value at each corner, and a row 
    * - function_all
      - whole circuit, sleep-wake-load-sleep-wake cycle: worst \|VOUT - 1.000 V\| where it regulates, every corner
      - <= 30 mV
-     - 22.83
-     - 21.39
-     - 24.43
+     - 23.77
+     - 22.26
+     - 25.46
      - extracted
      - met
    * - phase_margin
      - phase margin of the regulation loop, at 50 uA and at 5 mA
      - >= 45 deg
-     - 72.34
-     - 77.07
-     - 67.87
+     - 68.66
+     - 73.62
+     - 64
      - extracted
      - met
    * - bias_start
@@ -739,27 +738,27 @@ A row over a list of conditions shows the worst value at each corner, and a row 
    * - model_wake
      - wake-up time of the real-number model against the transistors, same corner
      - <= 15 %
-     - 4.693
-     - 3.84
-     - 2.903
+     - 30.89
+     - 55.18
+     - 34.56
      - model, extracted
-     - met
+     - missed
    * - burst_current
      - model: average VIN current over 1000 bursts, 200 us at 5 mA in a 10 ms period (stretch; the load alone averages 100 uA)
      - <= 103 uA
-     - 101.5
-     - 101.1
-     - 101.8
+     - 101.2
+     - 101
+     - 101.6
      - model, extracted
      - met
    * - logic_bench
      - failed checks of the self-checking bench of the control logic around the model
      - <= 0
-     - 0
      -
      -
-     - logic
-     - met
+     -
+     -
+     - no value
    * - logic_reset
      - outputs of the control logic that are unknown after reset, in Icarus
      - <= 0
@@ -771,7 +770,7 @@ A row over a list of conditions shows the worst value at each corner, and a row 
    * - logic_setup
      - worst setup slack of the routed control logic, slow and fast corners, 5% derate
      - >= 0 ns
-     - 3.284
+     - 3.341
      -
      -
      - logic
@@ -779,7 +778,7 @@ A row over a list of conditions shows the worst value at each corner, and a row 
    * - logic_hold
      - worst hold slack of the routed control logic, slow and fast corners, 5% derate
      - >= 0 ns
-     - 0.1609
+     - 0.1485
      -
      -
      - logic
@@ -791,6 +790,78 @@ A row over a list of conditions shows the worst value at each corner, and a row 
      -
      -
      - logic
+     - met
+   * - vout12_low
+     - 1.200 V range: VOUT, lowest over line 1.62-1.98 V and load 50 uA-5 mA, untrimmed, mean-3sigma of mismatch
+     - 1.164 to 1.236 V
+     - 1.188 to 1.207
+     - 1.186 to 1.204
+     - 1.189 to 1.209
+     - extracted
+     - met
+   * - vout12_high
+     - 1.200 V range: VOUT, highest over line 1.62-1.98 V and load 50 uA-5 mA, untrimmed, mean+3sigma of mismatch
+     - 1.164 to 1.236 V
+     - 1.191 to 1.211
+     - 1.19 to 1.211
+     - 1.191 to 1.212
+     - extracted
+     - met
+   * - line_drop12
+     - 1.200 V range: VOUT at VIN 1.8 V less VOUT at VIN 1.62 V, 5 mA load
+     - <= 10 mV
+     - 2.439
+     - 4.088
+     - 1.806
+     - extracted
+     - met
+   * - ground_current12
+     - 1.200 V range: ground current, VIN current less load current, 50 uA load
+     - <= 60 uA
+     - 57.19
+     -
+     -
+     - extracted
+     - met
+   * - undershoot12
+     - 1.200 V range: VOUT undershoot, load step 0.5 to 5 mA, 100 ns edge
+     - <= 120 mV
+     - 100.4
+     - 95.07
+     - 108.3
+     - extracted
+     - met
+   * - wake12_time
+     - 1.200 V range: EN rising to VOUT within 1% of its final value for good, 1 mA load
+     - <= 2 us
+     - 0.749
+     - 1.114
+     - 0.6368
+     - extracted
+     - met
+   * - wake12_overshoot
+     - 1.200 V range: highest VOUT during wake-up, 1 mA load
+     - <= 1.32 V
+     - 1.209
+     - 1.204
+     - 1.21
+     - extracted
+     - met
+   * - psrr12_10k
+     - 1.200 V range: ripple rejection VIN to VOUT at 10 kHz, 5 mA load
+     - >= 40 dB
+     - 46.29
+     - 21.3
+     - 50.96
+     - extracted
+     - missed
+   * - phase_margin12
+     - 1.200 V range: phase margin of the regulation loop, at 50 uA and at 5 mA
+     - >= 45 deg
+     - 69.85
+     - 74.77
+     - 65.25
+     - extracted
      - met
    * - ea_gain
      - amplifier dc gain, loop at 1 mA load
@@ -805,7 +876,7 @@ A row over a list of conditions shows the worst value at each corner, and a row 
      - >= 54 dB
      - 58.05
      - 56.56
-     - 55.51
+     - 55.54
      - extracted
      - met
    * - ea_saturation
@@ -816,11 +887,27 @@ A row over a list of conditions shows the worst value at each corner, and a row 
      - 74.95
      - extracted
      - met
+   * - ea_saturation12
+     - 1.200 V range: smallest VDS - VDSAT over the amplifier's devices, VIN 1.62 V, 5 mA load
+     - >= 0 mV
+     - 55.65
+     - 27.73
+     - 71.1
+     - extracted
+     - met
+   * - loop_gain12
+     - 1.200 V range: loop gain at 10 Hz, VIN 1.62 V, 5 mA load
+     - >= 40 dB
+     - 26.2
+     - 19.52
+     - 30.35
+     - extracted
+     - missed
    * - ea_unity_slow
      - loop unity-gain frequency at 1 mA, slow corner
      - >= 0.7 MHz
      -
-     - 0.7196
+     - 0.7285
      -
      - extracted
      - met
@@ -829,7 +916,7 @@ A row over a list of conditions shows the worst value at each corner, and a row 
      - <= 1.1 MHz
      -
      -
-     - 0.8902
+     - 0.8866
      - extracted
      - met
    * - pass_vgs
@@ -859,16 +946,16 @@ A row over a list of conditions shows the worst value at each corner, and a row 
    * - div_pole
      - divider's FB pole, at least 8 times the 1.1 MHz unity-gain frequency
      - >= 8.8 MHz
-     - 73.47
+     - 38.47
      - 1000
-     - 26.2
+     - 16.72
      - schematic
      - met
    * - boost_idle
      - largest booster current into or out of VG over line and load, in every mismatch sample
      - <= 100 nA
-     - 0.01212
-     - 0.01232
+     - 0.01209
+     - 0.01234
      - 0.1817
      - extracted
      - met
@@ -907,47 +994,47 @@ A row over a list of conditions shows the worst value at each corner, and a row 
    * - glitch_hold
      - worst \|VOUT - 1.000 V\| through EN low pulses of 30, 60 and 100 ns in regulation, 1 mA and 5 mA
      - <= 30 mV
-     - 6.089
-     - 3.667
-     - 9.123
+     - 6.697
+     - 3.581
+     - 10.47
      - extracted
      - met
    * - glitch_sleep_vg
      - VG from 10 us after a 30 ns EN high pulse from sleep, no load: the clamp holds it
      - <= 20 mV
-     - 0.7563
-     - 0.6384
-     - 0.9636
+     - 0.7566
+     - 0.6392
+     - 0.9654
      - extracted
      - met
    * - glitch_sleep_current
      - VIN current from 10 us after a 30 ns EN high pulse from sleep, no load: back in sleep
      - <= 2 uA
-     - 0.6571
-     - 0.5747
-     - 0.9211
+     - 0.6545
+     - 0.576
+     - 0.9214
      - extracted
      - met
    * - wake_light_time
      - EN rising to VOUT within 1% of its final value for good, 50 uA load
      - <= 2 us
-     - 0.2838
-     - 0.6194
-     - 0.3791
+     - 0.4041
+     - 0.8427
+     - 0.6861
      - extracted
      - met
    * - wake_light_overshoot
      - highest VOUT during wake-up, 50 uA load
      - <= 1.1 V
-     - 1.01
      - 1.011
-     - 1.01
+     - 1.018
+     - 1.005
      - extracted
      - met
    * - dropout_1ma
      - lowest VIN that keeps VOUT within 1% of its value at VIN 1.8 V, 1 mA: below the lowest supply
      - <= 1.62 V
-     - 1.261
+     - 1.262
      - 1.304
      - 1.244
      - extracted
@@ -956,35 +1043,114 @@ A row over a list of conditions shows the worst value at each corner, and a row 
      - lowest VIN that keeps VOUT within 1% of its value at VIN 1.8 V, 5 mA: below the lowest supply
      - <= 1.62 V
      - 1.322
-     - 1.355
-     - 1.299
+     - 1.356
+     - 1.3
      - extracted
      - met
    * - output_noise
      - output noise 10 Hz to 100 kHz at 1 mA, rms, reference noise excluded (printed for the datasheet; 100 uV is 0.01% of VOUT)
      - <= 100 uV
-     - 33.33
-     - 31.84
-     - 34.81
+     - 39.17
+     - 37.63
+     - 40.97
      - extracted
      - met
    * - output_noise_heavy
      - output noise 10 Hz to 100 kHz at 5 mA, rms, reference noise excluded (printed for the datasheet; 100 uV is 0.01% of VOUT)
      - <= 100 uV
-     - 33.32
-     - 31.81
-     - 34.81
+     - 39.16
+     - 37.59
+     - 40.97
      - extracted
      - met
    * - cosim_vout
-     - sequencer in Icarus driving EN of the transistors: worst \|VOUT - 1.000 V\| while READY is high, outside 2 us after a load edge
+     - sequencer in Icarus driving EN, RANGE and TRIM of the transistors: worst \|VOUT - level\| while READY is high, outside 2 us after a load edge
      - <= 30 mV
-     - 0.1655
-     -
-     -
+     - 0.494
+     - 0.9331
+     - 1.429
      - extracted
      - met
-
+   * - cosim_sleep_entry
+     - low EN pulses from the sequencer after which VG of the transistors never fell under 100 mV: sleep entries missed
+     - <= 0
+     - 0
+     - 0
+     - 0
+     - extracted
+     - met
+   * - cosim_ready_margin
+     - READY's delay after EN less the transistors' own settling to 1% of VOUT's value for good, least over the wakes
+     - >= 0 us
+     - 1.913
+     - 1.587
+     - 1.642
+     - extracted
+     - met
+   * - model_wake12
+     - wake-up time of the real-number model against the transistors in the 1.200 V range, 1 mA, same corner
+     - <= 15 %
+     - 7.097
+     - 16.05
+     - 31.22
+     - model, extracted
+     - missed
+   * - burst_misses
+     - model: bursts out of 1000 whose VOUT is not within 1% of the model's dc value at the burst's end
+     - <= 0
+     - 0
+     - 0
+     - 0
+     - model, extracted
+     - met
+   * - trim_lsb
+     - trim step, (V(+15) - V(-16)) / 31 over V(0), where V(code) = 0.5 V over the divider's ratio, 27 C
+     - 0.3 to 0.35 %
+     - 0.3248 to 0.3296
+     - 0.3248 to 0.3295
+     - 0.3248 to 0.3295
+     - schematic
+     - met
+   * - trim_steps
+     - the trim step farthest from one LSB over the 31 steps at 27 C, signed, so a step backwards is negative
+     - 0.5 to 1.5 LSB
+     - 1.102 to 1.104
+     - 1.102 to 1.104
+     - 1.102 to 1.104
+     - schematic
+     - met
+   * - trim_span_low
+     - V(-16) / V(0) - 1, 27 C
+     - <= -4.5 %
+     - -4.943
+     - -4.943
+     - -4.942
+     - schematic
+     - met
+   * - trim_span_high
+     - V(+15) / V(0) - 1, 27 C
+     - >= 4.5 %
+     - 5.126
+     - 5.126
+     - 5.126
+     - schematic
+     - met
+   * - trim_drift
+     - largest move of any code's V(code) from 27 C to -20 C or 85 C
+     - <= 1 mV
+     - 0.03824
+     - 0.03463
+     - 0.08828
+     - schematic
+     - met
+   * - vout_trimmed
+     - worst \|VOUT - level\| at VIN 1.62 and 1.98 V, 50 uA and 5 mA, both ranges, VREF 3% low and high, with the code found at 27 C, 1.8 V and 1 mA, in every mismatch sample
+     - <= 5 mV
+     - 4.567
+     - 6.716
+     - 3.425
+     - model, extracted
+     - missed
 
 Layout
 ------
@@ -1049,17 +1215,17 @@ Blocks
 What the sign-off leaves out
 ----------------------------
 
-Both configurations, ``signoff/jaldo.toml`` and ``signoff/core.toml``, end in SIGNOFF PASS in the run named above.
-These items are outside it, and ``signoff/pending`` lists each with its figure:
+``signoff/core.toml`` ends in SIGNOFF PASS and ``signoff/jaldo.toml`` in SIGNOFF OPEN in the run named above. These
+items are outside what it signs, and ``signoff/pending`` lists each with its figure:
 
-- Two stretch rows are printed and missed: the undershoot of 90 mV (87.2-99.2 mV, met at ss only) and rejection of
-  20 dB at 1 MHz (15.0-15.2 dB). Their attempts are in the design notes.
-- The crossings of temperature, supply and passives are run outside CI by ``make crossings``. Every locked row holds
-  there, while six of the project's own block budgets miss (the booster's dead-band edges, the loop's unity-gain
+- Two stretch rows are printed and missed: the undershoot of 90 mV (88.5-101.6 mV, met at ss only) and rejection of
+  20 dB at 1 MHz (13.6-13.7 dB). Their attempts are in the design notes.
+- The crossings of temperature, supply and passives are run outside CI by ``make crossings``. On the extracted core
+  before the trimmed divider every locked row held there, while six of the project's own block budgets miss (the booster's dead-band edges, the loop's unity-gain
   frequency window, the reference's current and the pass array's VGS step). The mismatch sweep of VOUT and the sleep
   current were not run at the crossings.
-- In the 1.200 V range at VIN 1.62 V the loop gain at 5 mA (19.7-30.5 dB against 40 dB), the rejection at 10 kHz at
-  ss (21.5 dB) and the trimmed output at ss (up to 6.7 mV against 5 mV) miss for want of headroom at VG. The range
+- In the 1.200 V range at VIN 1.62 V the loop gain at 5 mA (19.5-30.4 dB against 40 dB), the rejection at 10 kHz at
+  ss (21.3 dB) and the trimmed output at ss (up to 6.7 mV against 5 mV) miss for want of headroom at VG. The range
   meets them from VIN 1.75 V.
 - The real-number model's wake differs from the transistors' by 31-55% in the 1.000 V range and up to 31% in the
   1.200 V range, against 15%. Its parameter files for the sequencer's testbench are therefore not regenerated, and

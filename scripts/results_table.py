@@ -87,7 +87,7 @@ def holds(row, found):
 
 def verdict(row, measured):
     if not measured:
-        return "not built"
+        return "no value"
     if all(holds(row, found) for found in measured):
         return "met"
     return "stretch, missed" if row.get("stretch") else "missed"

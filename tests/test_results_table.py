@@ -32,8 +32,8 @@ def test_two_sided_row_shows_its_range_and_holds():
     assert line[7] == "met"
 
 
-def test_row_with_no_values_is_not_built():
-    assert rows()["model_wake"][7] == "not built"
+def test_row_with_no_values_says_so():
+    assert rows()["model_wake"][7] == "no value"
 
 
 def test_garbled_value_fails():
