@@ -62,7 +62,7 @@ only slowly. Sleep current is read over the last 100 us of a 1 ms transient, fro
 When EN rises, the clamp releases within about 11 ns and a pull-up charges VG while the bias starts. A native
 replica of 20 pass fingers follows VG into a 1:1 resistor divider, and the pre-charge ends when the replica's source
 reaches 2 x VREF, that is when VG reaches the level that would hold VOUT at 1.000 V at light load. The booster and
-the amplifier settle the rest, so the wake is about as fast at 50 uA as at 1 mA, and VOUT peaks at 1.011 V at
+the amplifier settle the rest, so the wake is about as fast at 50 uA as at 1 mA, and VOUT peaks at 1.018 V at
 most in either case at the three corners.
 
 A booster in the wake block helps the amplifier when FB leaves a dead band around VREF. A small native pair
@@ -237,6 +237,10 @@ for at least three clocks (750 ns), longer than the EN filter at every corner, s
 entry and every wake starts from sleep. A request that falls during the wake drops EN at the next clock, and the
 island is never released. Every output comes from a register, so none of them glitches.
 
+RANGE and TRIM come from registers that load range_request and trim_request only while EN is low and stays low on
+the next clock, so a code never changes in regulation and every wake starts on the code it regulates at. A request to
+change them in regulation waits for the next sleep. Reset sets both to 0 (1.000 V, untrimmed).
+
 The request is synchronised by two flops. The reset is asserted at once and released through a two-flop
 synchroniser, so rst_n may be released at any time against the clock. A 4 MHz clock was chosen because the wake
 count must resolve the 2 us wake: a 32 kHz clock would hold READY back by up to 30 us, 15% of a 200 us burst.
@@ -268,6 +272,12 @@ count must resolve the 2 us wake: a 32 kHz clock would hold READY back by up to 
    * - iso
      - output
      - the island's isolation, active high
+   * - range_request, trim_request[4:0]
+     - input
+     - the output range and trim code wanted for the next wake, synchronous to clk
+   * - range, trim[4:0]
+     - output
+     - to the regulator's RANGE and TRIM4..TRIM0, loaded only while EN is low
 
 .. list-table::
    :header-rows: 1
@@ -291,13 +301,16 @@ count must resolve the 2 us wake: a 32 kHz clock would hold READY back by up to 
      - 3
      - 0.75 us
 
-Through the stock OpenROAD flow on sky130hd (``flow/run.sh``), the sequencer takes 87 cells, 17 of them flops, on a
-die of 37.4 x 37.4 um, and routes with no violation. With a 5% derate, its worst setup slack over the slow and fast
-corners is 3.28 ns, set by the 5 ns bound on its outputs, and its worst hold slack is 0.16 ns, in the CI run named
-below. Its testbench around the model (``tb/jaldo_ctrl_tb.sv``) runs with each corner's model parameters, and a
-mixed-signal run in ngspice (``benches/cosim.sp``) drives the transistors' EN from the sequencer in Icarus through
-a short request, a full burst with a load step and a release; VOUT stays within 0.17 mV of 1.000 V while READY is
-high, outside 2 us after each load edge.
+Through the stock OpenROAD flow on sky130hd (``flow/run.sh``), the sequencer synthesises to 75 cells, 23 of them
+flops, placed at 50% utilisation on a die of 45.6 x 45.6 um, and routes with no violation. With a 5% derate, its
+worst setup slack over the slow and fast corners is 3.34 ns, set by the 5 ns bound on its outputs, and its worst hold
+slack is 0.15 ns, in the CI run named below. Its testbench around the model (``tb/jaldo_ctrl_tb.sv``) runs with
+each corner's model parameters, and a mixed-signal run in ngspice (``benches/cosim.sp``) drives the transistors' EN,
+RANGE and TRIM from the sequencer in Icarus through a short request, a full burst with a load step, a release with the request back within the off time and a second
+wake. VOUT stays within 0.49, 0.93 and 1.43 mV of its level (tt, ss, ff) while READY is high, outside 2 us after
+each load edge, every low EN is a whole sleep entry, and READY comes 1.59 us or more after the transistors have
+settled. Until the model's wake agrees with the transistors again, the testbench around the model runs only in the
+project's own tests, on a parameter file of its own (see the end of this datasheet).
 
 Electrical characteristics
 --------------------------
