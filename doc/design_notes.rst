@@ -677,3 +677,20 @@ the slowest crossing, and peaks at 1.282 V at ff 85 C 1.62 V. The undershoot rea
 the phase margin is at least 65.2 degrees, the line drop at most 4.1 mV and the amplifier's smallest saturation
 margin 27.7 mV. The output without mismatch stays within 1.1942-1.2009 V. Ground current, a row at tt only, reaches
 65.6 uA at ff 85 C 1.98 V.
+
+The trim bench ran at the same crossings of process and temperature in both ranges (``make crossings``, 10 samples
+each, judged at VIN 1.62 and 1.98 V in every run). The trimmed output holds within 2.75 mV in the 1.000 V range at
+every crossing. In the 1.200 V range it misses at ss -20 C (4.8-6.7 mV over the samples) and in some samples at
+tt -20 C (up to 5.3 mV), always at VIN 1.62 V and 5 mA where the headroom is least, and holds within 4.7 mV at
+ss 85 C and 4.2 mV at ff.
+
+Run times with the trim and the 1.200 V range
+---------------------------------------------
+
+The ``.ci/run`` of commit f95edb4 took 32 min 16 s on 8 cores, while crossing runs outside CI took about three of
+them: 1541 s for the rows of ``signoff/jaldo.toml``, 316 s for its five planted faults, under a minute for the core's
+configuration and 21 s for the tests. The longest single runs were ``cycle`` and ``glitch`` (6.5-7 min a corner),
+then ``step``, ``dropout``, ``model`` (3.7 min at tt alone) and ``cosim`` (1.3 min a corner). The mismatch runs are the
+largest share of the work: 120 ``dc`` runs of about 45 s each (30 samples at three corners in the 1.000 V range and
+10 in the 1.200 V range) and 30 ``trim`` runs of about 30 s each for both ranges. The div bench steps 32 codes at
+three temperatures in one run of about 55 s.
