@@ -531,8 +531,9 @@ unit and the whole string is 54.3 unit-equivalents with 125 units. A half and a 
 the code-0 taps within 0.5 mV of 1/2 and 5/12. With res_high_po_0p69 units (l 16 um) the wake still took 1.0-1.4 us
 at the three corners, because the string's spread capacitance (about 0.45 pF) lagged the pre-charge ramp by 30-40 mV
 at FB and VOUT overshot to 1.07 V. The units are now res_high_po_0p35 of l 7 um (about 8.3 kOhm), the narrowest
-device and so the least capacitance for the same resistance. Its cost is ratio mismatch: about 2.3% a unit, which
-gives about 0.3% of ratio at 1 sigma, against 0.13% for the old string.
+device and so the least capacitance for the same resistance. Its cost is ratio mismatch, about 2.3% a unit in the
+kit's model: VOUT's 3-sigma bounds over line and load widened from 0.992-1.008 V to 0.990-1.011 V at tt (dc bench, 30
+samples).
 
 The feed-forward capacitor had been sized against 0.5 pF assumed at FB. A small-signal run of the amplifier and the
 wake block with FB driven gives 0.31-0.33 pF between 0.5 and 1.5 MHz at tt, and the wake is sharply sensitive to the

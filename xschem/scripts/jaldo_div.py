@@ -39,9 +39,9 @@ chain(['U2'] + [f'U{k}' for k in range(3, 27)] + ['VOUT'], 'coarse unit')
 PER_ROW = 32
 for index, (plus, minus, why) in enumerate(units):
     if index == 0:
-        why = ('unit 0.69 x 16 um, about 8.3 kohm: 54.3 units give 2.2 ua at 1 v, a step of 0.325 % of vout in '
-               'either range and 3 sigma ratio mismatch near 0.4 %; every unit the same, so the ratio holds over '
-               'temperature')
+        why = ('unit 0.35 x 7 um, about 8 kohm: 54.3 units give 2.3 ua at 1 v and a step of 0.325 % of vout in '
+               'either range; the narrowest device has the least spread capacitance for the wake; every unit the same, '
+               'so the ratio holds over temperature')
     s.res(200 * (index % PER_ROW), 300 * (index // PER_ROW), f'R{index + 1}', UNIT[0], UNIT[1], plus, minus,
           'VSS', why)
 row = 300 * (len(units) // PER_ROW + 1)
