@@ -533,7 +533,8 @@ at the three corners, because the string's spread capacitance (about 0.45 pF) la
 at FB and VOUT overshot to 1.07 V. The units are now res_high_po_0p35 of l 7 um (about 8.3 kOhm), the narrowest
 device and so the least capacitance for the same resistance. Its cost is ratio mismatch, about 2.3% a unit in the
 kit's model: VOUT's 3-sigma bounds over line and load widened from 0.992-1.008 V to 0.990-1.011 V at tt (dc bench, 30
-samples).
+samples). That is above the 0.3% that the plan budgets for the ratio's 3-sigma mismatch, and the untrimmed rows
+keep 19 mV of margin.
 
 The feed-forward capacitor had been sized against 0.5 pF assumed at FB. A small-signal run of the amplifier and the
 wake block with FB driven gives 0.31-0.33 pF between 0.5 and 1.5 MHz at tt, and the wake is sharply sensitive to the
@@ -695,3 +696,7 @@ then ``step``, ``dropout``, ``model`` (3.7 min at tt alone) and ``cosim`` (1.3 m
 largest share of the work: 120 ``dc`` runs of about 45 s each (30 samples at three corners in the 1.000 V range and
 10 in the 1.200 V range) and 30 ``trim`` runs of about 30 s each for both ranges. The div bench steps 32 codes at
 three temperatures in one run of about 55 s.
+
+The div bench ran at the same crossings in both ranges, also at 1.62 and 1.98 V (24 runs). Every trim row and the FB
+pole hold at each: LSB 0.3248-0.3296%, worst step 1.104 LSB, span at least -4.94% and +5.13%, drift at most
+0.088 mV, and the FB pole at least 13.2 MHz (ff, 85 C, 1.98 V, 1.200 V range).
