@@ -77,21 +77,22 @@ layout-plot: layout
 	mkdir -p doc/plots
 	python3 scripts/layout_png.py build/layout/jaldo_core.gds doc/plots/core_layout.png
 
+# signoff sim exits 1 on a missed row, which does not stop the curves
 plots: build/requirements.stamp netlists layout-plot
 	mkdir -p doc/plots
-	signoff sim signoff/jaldo.toml cycle --corner tt_27C_1v80 --out build/plots_cycle
-	signoff sim signoff/jaldo.toml wake --corner $(CORNERS) --out build/plots_wake
-	signoff sim signoff/jaldo.toml step --corner $(CORNERS) --out build/plots_step
+	signoff sim signoff/jaldo.toml cycle --corner tt_27C_1v80 --out build/plots_cycle; [ $$? -le 1 ]
+	signoff sim signoff/jaldo.toml wake --corner $(CORNERS) --out build/plots_wake; [ $$? -le 1 ]
+	signoff sim signoff/jaldo.toml step --corner $(CORNERS) --out build/plots_step; [ $$? -le 1 ]
 	python3 scripts/plot.py cycle build/plots_cycle/spec/cycle/tt_27C_1v80/cycle.txt doc/plots/cycle_tt.png --title "cycle, extracted core, tt 27 C 1.8 V"
-	python3 scripts/plot.py wake build/plots_wake/spec/wake doc/plots/wake.png --title "wake at 1 mA from EN rising, extracted core"
+	python3 scripts/plot.py wake build/plots_wake/spec/wake doc/plots/wake.png --title "wake at 1 mA from EN rising, both ranges, extracted core"
 	python3 scripts/plot.py step build/plots_step/spec/step doc/plots/step.png --title "load step 0.5 to 5 mA in 100 ns, extracted core"
-	signoff sim signoff/jaldo.toml dc --corner $(CORNERS) --samples 0 --out build/plots_dc
-	signoff sim signoff/jaldo.toml psrr --corner $(CORNERS) --out build/plots_psrr
-	signoff sim signoff/jaldo.toml loop --corner $(CORNERS) --out build/plots_loop
-	python3 scripts/plot.py regulation build/plots_dc/spec/dc doc/plots/regulation.png --title "VOUT against load and VIN, extracted core"
-	python3 scripts/plot.py rejection build/plots_psrr/spec/psrr doc/plots/rejection.png --title "ripple rejection at 5 mA, extracted core"
-	python3 scripts/plot.py loop build/plots_loop/spec/loop doc/plots/loop.png --title "loop gain, extracted core"
-	signoff sim signoff/jaldo.toml model --corner tt_27C_1v80 --out build/plots_model
+	signoff sim signoff/jaldo.toml dc --corner $(CORNERS) --samples 0 --out build/plots_dc; [ $$? -le 1 ]
+	signoff sim signoff/jaldo.toml psrr --corner $(CORNERS) --out build/plots_psrr; [ $$? -le 1 ]
+	signoff sim signoff/jaldo.toml loop --corner $(CORNERS) --out build/plots_loop; [ $$? -le 1 ]
+	python3 scripts/plot.py regulation build/plots_dc/spec/dc doc/plots/regulation.png --title "VOUT against load and VIN, both ranges, extracted core"
+	python3 scripts/plot.py rejection build/plots_psrr/spec/psrr doc/plots/rejection.png --title "ripple rejection at 5 mA, both ranges, extracted core"
+	python3 scripts/plot.py loop build/plots_loop/spec/loop doc/plots/loop.png --title "loop gain, both ranges, extracted core"
+	signoff sim signoff/jaldo.toml model --corner tt_27C_1v80 --out build/plots_model; [ $$? -le 1 ]
 	python3 scripts/plot.py burst build/plots_model/spec/model/tt_27C_1v80/burst.txt doc/plots/burst.png \
 	  --title "model: one burst of 200 us at 5 mA, tt 27 C 1.8 V"
 
