@@ -3,7 +3,8 @@
 jaldo is a capless low-dropout regulator IP on SKY130. It turns the 1.8 V rail into a 1.000 V island for the
 baseband and packet memory of a duty-cycled radio, from 50 uA to 5 mA, with 100 pF of MIM as its only output
 capacitance. It is back in regulation within 2 us of EN and draws at most 2 uA in sleep. The pass device is a
-native NMOS source follower (nfet_03v3_nvt) driven from VIN, so its gate needs no charge pump.
+native NMOS source follower (nfet_03v3_nvt) driven from VIN, so its gate needs no charge pump. A RANGE pin selects
+1.200 V instead, and a 5-bit trim moves the output in steps of about 0.33%.
 
 ```
             VIN ────────────────────────────┬───────────────────────────┐
@@ -19,8 +20,8 @@ native NMOS source follower (nfet_03v3_nvt) driven from VIN, so its gate needs n
                      VREF ───┘  │           │                           │
                     0.5 V       │ FB   ┌────┴─────┐              ┌──────┴─────┐
                                 └──────┤ jaldo_div│              │ jaldo_cout │
-                                       │ 1:1, min │              │ 100 pF MIM │
-                                       │ load     │              └──────┬─────┘
+                                       │ trimmed  │              │ 100 pF MIM │
+                                       │ tap, min │              └──────┬─────┘
                                        └────┬─────┘                     │
             VSS ────────────────────────────┴───────────────────────────┘
 ```
@@ -28,7 +29,7 @@ native NMOS source follower (nfet_03v3_nvt) driven from VIN, so its gate needs n
 | port | direction | function |
 |---|---|---|
 | VIN | supply | 1.62-1.98 V rail |
-| VOUT | output | 1.000 V island, 50 uA to 5 mA |
+| VOUT | output | 1.000 V island (1.200 V with RANGE high), 50 uA to 5 mA |
 | VREF | input | 0.5 V reference from the system |
 | EN | input | high to regulate, low to sleep |
 | RANGE | input | output level: low 1.000 V, high 1.200 V; CMOS from VIN, changed only while EN is low |
@@ -149,7 +150,8 @@ make demo     # the whole circuit through sleep, wake, load and sleep at typical
 make test     # the measurement scripts' tests and the schematic scripts' check
 ```
 
-Both install the Python packages of `requirements.txt` first. The project needs `signoff`, the project's sign-off
+Both install the Python packages of `requirements.txt` into a virtual environment under `build/venv` first, so they also
+work where the system Python refuses `pip install`. The project needs `signoff`, the project's sign-off
 command, installed on the PATH, with ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, the OpenROAD flow
 scripts under `$FLOW_HOME` and the SKY130 PDK under `$PDK_ROOT`. `.ci/run` installs the Python packages, builds the
 netlists, the layout and the sequencer for the mixed-signal run, runs `signoff run` on every configuration in
