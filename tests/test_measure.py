@@ -275,7 +275,7 @@ def cosim_record(error_at=10 * US, error_mv=0.0, taus=(0.2 * US, 0.2 * US), leve
     for fall, rise in ((2.25 * US, 3.75 * US), (17 * US, 17.75 * US)):
         low = (time >= fall) & (time < rise)
         clamped = time >= fall + 0.3 * US
-        vg[low] = np.where(clamped[low] & ~(missed and fall > 10 * US), 0.04, 1.05)
+        vg[low] = np.where(clamped[low] & (not (missed and fall > 10 * US)), 0.04, 1.05)
     pin = np.full_like(time, 1.8 if range_high else 0.0)
     return {"time": time, "v(vout)": vout, "v(en)": enable, "v(ready)": ready, "v(load)": load,
             "v(xdut.vg)": vg, "v(range)": pin}
