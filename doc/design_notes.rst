@@ -695,7 +695,8 @@ configuration and 21 s for the tests. The longest single runs were ``cycle`` and
 then ``step``, ``dropout``, ``model`` (3.7 min at tt alone) and ``cosim`` (1.3 min a corner). The mismatch runs are the
 largest share of the work: 120 ``dc`` runs of about 45 s each (30 samples at three corners in the 1.000 V range and
 10 in the 1.200 V range) and 30 ``trim`` runs of about 30 s each for both ranges. The div bench steps 32 codes at
-three temperatures in one run of about 55 s.
+three temperatures in one run of about 55 s. A second ``.ci/run`` of commit 1227505, with nothing else running on the
+machine, took 25 min 24 s: 1158 s for the rows and 297 s for the faults.
 
 The div bench ran at the same crossings in both ranges, also at 1.62 and 1.98 V (24 runs). Every trim row and the FB
 pole hold at each: LSB 0.3248-0.3296%, worst step 1.104 LSB, span at least -4.94% and +5.13%, drift at most
