@@ -6,7 +6,7 @@ pass device is an array of native NMOS transistors (nfet_03v3_nvt) working as a 
 driven from VIN by a single-stage error amplifier. The native device's threshold is near zero, so the gate needs no
 charge pump, and the follower's output pole stays high enough that 100 pF of MIM on chip is the only output
 capacitance. A wake block clamps the gate in sleep and pre-charges it on enable, so the output is back in
-regulation within about a microsecond.
+regulation within 2 us.
 
 The amplifier, the wake block and the pass array are drawn, and every figure in this datasheet is from their
 extracted netlists (capacitance only) with the reference, divider and output capacitor as schematics and estimated
@@ -49,8 +49,10 @@ Operation
 
 In regulation the amplifier compares FB, a tap of a res_high_po divider on VOUT, with VREF and drives VG. The tap is
 set by RANGE and TRIM (see below), and at code 0 it is 1/2 of VOUT for 1.000 V and 5/12 for 1.200 V. The dominant
-pole is at VG, and the second is at VOUT at gm of the pass array over 100 pF. The divider cell also carries a 40 uA
-minimum load in either range, so the follower never runs below 90 uA.
+pole is at VG, and the second is at VOUT at gm of the pass array over 100 pF. The figures in this datasheet hold with
+no capacitance on VOUT but the 100 pF on chip, because capacitance that the island adds lowers the second pole and
+the phase margin with it. The divider cell also carries a 40 uA minimum load in either range, so the follower never
+runs below 90 uA.
 
 Sleep starts only after EN has stayed low for longer than a filter time, 183 ns at ff, -20 C and 1.98 V, where
 its discharge device is strongest, and 466 ns at ss -20 C 1.62 V, so a low pulse on EN of up to 100 ns leaves VOUT
@@ -63,7 +65,9 @@ When EN rises, the clamp releases within about 11 ns and a pull-up charges VG wh
 replica of 20 pass fingers follows VG into a 1:1 resistor divider, and the pre-charge ends when the replica's source
 reaches 2 x VREF, that is when VG reaches the level that would hold VOUT at 1.000 V at light load. The booster and
 the amplifier settle the rest, so the wake is about as fast at 50 uA as at 1 mA, and VOUT peaks at 1.018 V at
-most in either case at the three corners.
+most in either case at the three corners. The wake-up times are into a resistive load (1 kOhm for 1 mA, 20 kOhm for
+50 uA and 1.2 kOhm for 1 mA in the 1.200 V range), from the sleep operating point. A load that draws its full
+current while VOUT is still rising wakes more slowly.
 
 A booster in the wake block helps the amplifier when FB leaves a dead band around VREF. A small native pair
 compares FB with VREF, and mirror ratios set the band's edges, where the booster first conducts 100 nA, near
@@ -221,10 +225,11 @@ model bench's divider run). The amplifier's offset adds a fraction of a millivol
 
 In the 1.200 V range the headroom at VIN 1.62 V falls from 0.62 V to 0.42 V, and at ss -20 C and 5 mA VG settles
 0.16 V below VIN. The loop gain at 5 mA then falls to 19.5 dB and the rejection at 10 kHz to 21.3 dB, and a trimmed
-output sits up to 6.7 mV low. The 1.200 V range meets every row from VIN 1.75 V at ss -20 C, and over the whole
-supply range at tt and ff except the loop gain at 1.62 V. Its output, line drop, ground current, undershoot, wake and
-phase margin are met over the whole supply range at every corner. The pre-charge ends at the 1.000 V level in either
-range, and the loop and the booster carry VOUT the last 0.2 V.
+output sits up to 6.7 mV low. At VIN 1.62 V the loop gain (19.5-30.5 dB) and the rejection at 10 kHz (21.3-31.7 dB)
+miss at every process and temperature, and both are met at 1.98 V. The 1.200 V range meets every row from VIN 1.75 V
+at ss -20 C. Its output, line drop, undershoot, wake and phase margin are met over the whole supply range at every
+corner. Ground current is a row at tt only, and reaches 65.6 uA at ff 85 C 1.98 V in this range. The pre-charge ends
+at the 1.000 V level in either range, and the loop and the booster carry VOUT the last 0.2 V.
 
 Power sequencer
 ---------------
@@ -234,8 +239,11 @@ Power sequencer
 after EN rises, which covers the 2 us wake limit with two clocks to spare. When the request falls, READY drops and
 the island's reset and isolation are asserted in the same clock, and EN falls one clock later. EN then stays low
 for at least three clocks (750 ns), longer than the EN filter at every corner, so every low EN is a whole sleep
-entry and every wake starts from sleep. A request that falls during the wake drops EN at the next clock, and the
-island is never released. Every output comes from a register, so none of them glitches.
+entry and every wake starts from sleep. A request that falls during the wake drops EN two to three clocks later,
+and the island is not released. One that falls in the last two clocks of the wake is still seen high by the state
+machine when the count ends, because it passes two synchroniser flops first. READY, island_rst_n and iso are then
+released for one or two clocks before they are asserted again, and EN falls one clock after that. Every output
+comes from a register, so none of them glitches.
 
 RANGE and TRIM come from registers that load range_request and trim_request only while EN is low and stays low on
 the next clock, so a code never changes in regulation and every wake starts on the code it regulates at. A request to
@@ -376,25 +384,25 @@ resistor's noise included and the reference's 10 kOhm source made silent.
      - 0.1652
      - uA
    * - Wake-up time
-     - EN rising to VOUT within 1%, 1 mA
+     - EN rising to VOUT within 1%, 1 mA as a 1 kOhm resistor
      - 0.5019
      - 0.5019
      - 0.7276
      - us
    * - Wake-up time
-     - EN rising to VOUT within 1%, 50 uA
+     - EN rising to VOUT within 1%, 50 uA as a 20 kOhm resistor
      - 0.4041
      - 0.4041
      - 0.8427
      - us
    * - Peak VOUT in wake-up
-     - 1 mA
+     - 1 mA as a 1 kOhm resistor
      - 1.005
      - 1.007
      - 1.007
      - V
    * - Peak VOUT in wake-up
-     - 50 uA
+     - 50 uA as a 20 kOhm resistor
      - 1.005
      - 1.011
      - 1.018
@@ -1237,8 +1245,8 @@ items are outside what it signs, and ``signoff/pending`` lists each with its fig
   before the trimmed divider every locked row held there, while six of the project's own block budgets miss (the booster's dead-band edges, the loop's unity-gain
   frequency window, the reference's current and the pass array's VGS step). The mismatch sweep of VOUT and the sleep
   current were not run at the crossings.
-- In the 1.200 V range at VIN 1.62 V the loop gain at 5 mA (19.5-30.4 dB against 40 dB), the rejection at 10 kHz at
-  ss (21.3 dB) and the trimmed output at ss (up to 6.7 mV against 5 mV) miss for want of headroom at VG. The range
+- In the 1.200 V range at VIN 1.62 V the loop gain at 5 mA (19.5-30.5 dB against 40 dB), the rejection at 10 kHz
+  (21.3-31.7 dB) and the trimmed output at ss (up to 6.7 mV against 5 mV) miss for want of headroom at VG. The range
   meets them from VIN 1.75 V.
 - The real-number model's wake differs from the transistors' by 31-55% in the 1.000 V range and up to 31% in the
   1.200 V range, against 15%. Its parameter files for the sequencer's testbench are therefore not regenerated, and

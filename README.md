@@ -61,10 +61,10 @@ worst sample. Rows named with 12 are the 1.200 V range, and rows from ea_gain do
 budgets and datasheet figures.
 
 The misses are listed in `signoff/pending` with their reasons. In the 1.200 V range at VIN 1.62 V the loop gain, the
-rejection at 10 kHz at ss and the trimmed output at ss miss for want of headroom at VG, and the range meets every row
-from VIN 1.75 V. The real-number model's wake misses its agreement with the transistors on the present divider, so
-its parameter files for the sequencer's testbench are not regenerated and logic_bench gives no value. Two stretch
-rows are missed and printed.
+rejection at 10 kHz (21.3-31.7 dB) and the trimmed output at ss miss for want of headroom at VG, and the range meets
+every row from VIN 1.75 V. The real-number model's wake misses its agreement with the transistors on the present
+divider, so its parameter files for the sequencer's testbench are not regenerated and logic_bench gives no value. Two
+stretch rows are missed and printed.
 
 | row | condition | limit | tt 27 C 1.8 V | ss -20 C 1.62 V | ff 85 C 1.98 V | netlist | result |
 |---|---|---|---|---|---|---|---|
@@ -137,11 +137,14 @@ rows are missed and printed.
 | vout_trimmed | worst \|VOUT - level\| at VIN 1.62 and 1.98 V, 50 uA and 5 mA, both ranges, VREF 3% low and high, with the code found at 27 C, 1.8 V and 1 mA, in every mismatch sample | <= 5 mV | 4.567 | 6.716 | 3.425 | model, extracted | missed |
 
 The ea bench runs the amplifier on the reference block and the divider cell, with the loop broken at FB. div_pole
-prints 1000 MHz where the feed-forward capacitor gives the divider a phase lead instead of a lag. The glitch rows
-hold EN low for 30, 60 and 100 ns in regulation and high for 30 ns from sleep, and the wake_light rows repeat the
-wake at 50 uA. The model rows compare the real-number model, with its parameters from block runs at the same
-corner, against a transistor wake; the logic rows run the sequencer's testbench around the model, its reset test in
-Icarus and the stock OpenROAD flow, and cosim_vout runs the sequencer in Icarus against the transistors.
+prints 1000 MHz where the feed-forward capacitor gives the divider a phase lead instead of a lag. The glitch rows hold
+EN low for 30, 60 and 100 ns in regulation and high for 30 ns from sleep, and the wake_light rows repeat the wake at
+50 uA. The wake rows start from the sleep operating point and load VOUT with a resistor that draws the row's current
+at the range's level: 1 kOhm for 1 mA, 20 kOhm for 50 uA and 1.2 kOhm for the 1 mA of the 1.200 V range. A load that
+draws its full current while VOUT is still rising wakes more slowly. The model rows compare the real-number model,
+with its parameters from block runs at the same corner, against a transistor wake; the logic rows run the sequencer's
+testbench around the model, its reset test in Icarus and the stock OpenROAD flow, and cosim_vout runs the sequencer in
+Icarus against the transistors.
 
 ## Use
 
