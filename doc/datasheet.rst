@@ -223,11 +223,11 @@ model bench's divider run). The amplifier's offset adds a fraction of a millivol
      - 1.0515
      - 1.2624
 
-In the 1.200 V range the headroom at VIN 1.62 V falls from 0.62 V to 0.42 V, and at ss -20 C and 5 mA VG settles
-0.16 V below VIN. The loop gain at 5 mA then falls to 19.5 dB and the rejection at 10 kHz to 21.3 dB, and a trimmed
-output sits up to 6.7 mV low. At VIN 1.62 V the loop gain (19.5-30.5 dB) and the rejection at 10 kHz (21.3-31.7 dB)
-miss at every process and temperature, and both are met at 1.98 V. The 1.200 V range meets every row from VIN 1.75 V
-at ss -20 C. Its output, line drop, undershoot, wake and phase margin are met over the whole supply range at every
+In the 1.200 V range the headroom at VIN 1.62 V falls from 0.62 V to 0.42 V, and at ss -20 C and 5 mA VG settles 0.16
+V below VIN. The loop gain at 5 mA then falls to 19.5 dB and the rejection at 10 kHz to 21.3 dB, and a trimmed output
+sits up to 6.7 mV low. At VIN 1.62 V the loop gain (19.5-30.5 dB) and the rejection at 10 kHz (21.3-31.7 dB) miss at
+every process, at -20 C and at 85 C, and both are met at 1.98 V. The 1.200 V range meets every row from VIN 1.75 V at
+ss -20 C. Its output, line drop, undershoot, wake and phase margin are met over the whole supply range at every
 corner. Ground current is a row at tt only, and reaches 65.6 uA at ff 85 C 1.98 V in this range. The pre-charge ends
 at the 1.000 V level in either range, and the loop and the booster carry VOUT the last 0.2 V.
 
